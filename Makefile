@@ -1,0 +1,46 @@
+# Tauquad build and checks
+
+PYTHON ?= python3
+JOBS ?= 8
+CORNER ?= tt
+DECODER := build/decoder/decoder_cosim.vvp
+
+.PHONY: all rtl stimulus sim test decoder blocks converter-supply summing-node clean
+
+all: rtl
+
+# Compile the decoder for co-simulation
+rtl: $(DECODER)
+
+$(DECODER): rtl/decoder.sv tb/decoder_cosim.sv
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/decoder.sv tb/decoder_cosim.sv
+
+# Regenerate the code sources of the deck benches
+stimulus:
+	$(PYTHON) -m tauquad.stimulus tb
+
+# Run the stepped bench at one corner and print its phase table
+sim: rtl
+	signoff sim signoff/tauquad.toml steps --corner $(CORNER)
+
+# Run the decoder testbench alone
+decoder:
+	bash tb/decoder_bench.sh
+
+# Block runs recorded in the design notes
+converter-supply:
+	@mkdir -p build/blocks/converter
+	$(PYTHON) tb/blocks/converter_run.py supply --runner $(CURDIR)/tb/blocks/ngcorner --folder build/blocks/converter --corners ss_hot,ss_cold
+
+summing-node:
+	$(PYTHON) -m tauquad.blocks tb/blocks/summing_node.sp ss_hot
+
+# Build from source, run the tests and the whole sign-off, then print what is open
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/tauquad.toml -j $(JOBS); status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+* Tauquad bias distribution
+
+.subckt tauquad_bias IREF IB_DIV IB_INT_I IB_INT_Q IB_CNV VBU VCM_INT VCM_REF VDD VSS
+
+* Reference diode
+* NMOS unit is 8u/4u for 10 uA. Use 4 um, because the sinks below sit up to 0.4 V above the diode's drain and a 1 um device moved its current by 13% at ff_cold.
+XMreference IREF IREF VSS VSS sg13_lv_nmos w=80u l=4u ng=10 ad=13.6p as=15.2p pd=98u ps=114u $ 100 uA from the bench
+
+* Sink for the PMOS gate line
+XMsink_pmos pgate IREF VSS VSS sg13_lv_nmos w=40u l=4u ng=5 ad=7.6p as=8.4p pd=49u ps=56u $ 50 uA
+
+* PMOS gate line
+* PMOS unit is 4u/1u for 10 uA, 0.15 V saturation so outputs keep headroom over a 0.7 V diode at 1.08 V
+XMdiode_pmos pgate pgate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=3.8p as=4.2p pd=23.6u ps=26.4u $ 50 uA diode
+XCpgate pgate VDD cap_cmim w=20u l=20u $ 0.6 pF, holds the line to VDD through supply ripple
+
+* Block currents, sourced into each block's own diode
+XMdivider IB_DIV pgate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=3.8p as=4.2p pd=23.6u ps=26.4u $ 50 uA
+XMintegrator_i IB_INT_I pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=1.68p pd=9.4u ps=10.6u $ 20 uA
+XMintegrator_q IB_INT_Q pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=1.68p pd=9.4u ps=10.6u $ 20 uA
+XMconverter IB_CNV pgate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=3.8p as=4.2p pd=23.6u ps=26.4u $ 50 uA
+
+* Mixer unit-source gate line
+* Replicate the mixer unit finger (6u/2u, 6 uA) ten times, so VBU sets 6 uA per weight in the array
+XMunit_feed VBU pgate VDD VDD sg13_lv_pmos w=24u l=1u ng=6 ad=4.6p as=5.0p pd=28u ps=31u $ 60 uA
+XMunit_diode VBU VBU VSS VSS sg13_lv_nmos w=60u l=2u ng=10 ad=7.3p as=8.1p pd=70u ps=78u $ ten unit fingers
+XCvbu VBU VSS cap_cmim w=36u l=36u $ 2 pF line decoupling
+
+* Mixer input level
+* Replicate one half-slice at the array's current density, one input finger (0.2u/0.3u) at 3 uA each, above a resistor that drops the 0.22 V tail target.
+XMreplica_feed VCM_REF pgate VDD VDD sg13_lv_pmos w=12u l=1u ng=3 ad=2.3p as=2.5p pd=14u ps=16u $ 30 uA
+XMreplica_input VCM_REF VCM_REF replica_tail VSS sg13_lv_nmos w=2u l=0.3u ng=10 ad=0.6p as=0.68p pd=8.2u ps=9.0u $ ten input fingers
+XRreplica_tail replica_tail VSS VSS rppd w=1u l=26u b=0 $ 7.3 kohm, 0.22 V at 30 uA
+XCvcm_ref VCM_REF VSS cap_cmim w=26u l=26u $ 1 pF
+
+* Integrator output level, 0.45 V below VDD
+XMlevel_sink VCM_INT IREF VSS VSS sg13_lv_nmos w=32u l=4u ng=4 ad=6.1p as=6.7p pd=39u ps=45u $ 40 uA
+XRlevel VDD VCM_INT VSS rppd w=1u l=40u b=0 $ 11.25 kohm
+XCvcm_int VCM_INT VDD cap_cmim w=26u l=26u $ 1 pF to VDD, so the level follows supply ripple
+.ends tauquad_bias

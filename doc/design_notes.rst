@@ -1,0 +1,171 @@
+Design notes
+============
+
+Each entry records a design failure met while building Tauquad, its cause and its fix. Figures
+come from the schematic unless an entry says otherwise, and each names its run.
+
+Integrator common-mode feedback
+-------------------------------
+
+The CMFB tail, first drawn from 0.5 um fingers, gave 15% less than its one-eighth ratio because of
+narrow-width effects, which left up to 110 mV of common-mode offset. The CMFB and tail sources are
+now built from the same 2 um finger, with the CMFB fingers 4% wider to offset their lower drain
+voltage.
+
+An 8u/2u CMFB pair put a pole near 80 MHz with the 60 kohm sense resistors, and the phase margin
+was 15 to 20 deg. A 4u/1u pair and 54 fF feedforward capacitors across the sense resistors raised
+it to 48.7 deg or more at every corner and SET value (``tb/cmfb.sp`` through the block runner).
+
+At ss_cold and SET = 15, with both switch gates at the mid level, a 3 um switch pair left the tail
+node at 0.1 V and the outputs 27 mV from VCM_INT. The pair is now 6 um wide.
+
+The sense resistors alone predicted an 18 ns differential leak, but the PMOS loads' output
+resistance (about 80 kohm) and the switch pair cut it to about 12 ns. Raising the sense resistors
+from 40 to 60 kohm gained only 0.5 ns. The ac check with both switches half on still gives 8.8 ns
+at ff_cold, under the 10 ns floor, while the switching measurement gives 12 to 14 ns at every
+corner (``tb/blocks/integrator_time_constants.sp``).
+
+Divider
+-------
+
+With the bench's fixed 0.75 V clock level, the divider tail fell to 0.13 V at the clock crossing,
+and at ss_cold the tail gave only 290 uA of its 400 uA. Widening the clock pair and the tail
+recovered 326 uA. AC coupling of the clock input was not tried.
+
+Mixers
+------
+
+With the cascode gates at VDD and a minimum-length cascode, the array drains fell to 0.36 to
+0.41 V at ss_cold, which put the input devices out of saturation. Minimum length has the higher
+threshold in this kit, and the body effect adds to it. A 50u/0.3u cascode gives 0.464 V.
+
+The first sizing (0.25u/0.38u input fingers, 60u/0.3u cascode) gave a summing-node time constant
+of 47 ps at ss_hot. The cascode source node dominates, with about 200 fF of cascode gate, unit
+drains and drain bus on about 150 ohm. Smaller input fingers and cascode brought it to 42.4 ps,
+still over the 40 ps budget of the summing node and converter front end together
+(``tb/blocks/mixers_bandwidth.sp`` at ss_hot).
+
+Converter
+---------
+
+A 32 kohm bias resistor on each AC-coupled inverter looked like about 4 kohm through the coupling
+capacitor, against the second stage's 2 kohm loads. It cut the second stage's gain by about 40%
+and turned its output into a sine. The resistors are now 100 kohm.
+
+With only 2.4 pF of local decoupling, each 0.1 pC edge of the output driver bounced the die by 85
+to 105 mV through the 1 nH, and a large undamped decoupling capacitor rang near 750 MHz. The second
+stage and the CMOS part now run from a quiet rail, 60 ohm of rsil into 95 pF, which took the
+converter's own supply pushing at ss_cold from 11.6 and 17.5 ps to 4.9 and 4.3 ps (rising and
+falling, ``tb/blocks/converter_supply.sp``).
+
+At ss_hot the first stage reaches only 5 to 7 of gm/Id at the current density that its 0.15 V of
+tail headroom allows. Neutralizing capacitors across both stages cut the front-end lag from 85 to
+59 ps with a current-source stand-in for the mixers, still over the 40 ps budget
+(``tb/blocks/converter_frontend.sp`` at ss_hot).
+
+A slow offset-cancelling loop from the limited output back to the first-stage loads was built and
+measured, then left out. Its loop gain was only about 1, so a 5 mV offset moved the amplifier duty
+from 48.0 to 49.1% instead of back to 50%, and it raised the rising-edge supply pushing at ss_cold
+from 4.9 to 5.8 ps. The duty cycle with mismatch therefore rests on the inverters' own AC coupling.
+
+With 300 fF coupling capacitors, the inverters' bias took about 15 ns to follow a change in the DC
+content of the sum. In the whole circuit the output duty cycle was still 45% at the end of the
+20 ns settle interval, and after a code change the phase crept for more than 5 ns. The
+capacitors are now 95 fF, which settles in about 4 ns. Run ``step probe``, codes 0, 128 and 160
+at tt, whole circuit, before and after.
+
+The converter alone, with the supply sine of the supply-pushing row and the 95 fF coupling, moves
+its rising and falling edges by 3.04 and 3.12 ps peak-to-peak at ss_hot and by 4.73 and 5.19 ps at
+ss_cold (``make converter-supply``, a current-source stand-in for the mixers). The budget for the
+CMOS part is 3.2 ps, so ss_cold is over it. Its delay from the summing node to OUT is 330 ps at tt
+and 430 ps at the slow corners, against the 70 ps that the budget gives the CMOS part, and the
+slope at the first CMOS input is 2.8 to 4.4 mV/ps against the 10 mV/ps of design review R3. Both
+are open.
+
+The summing node and the converter front end, driven at the mixer pins, lag by 62 ps to the
+summing node and 93 ps to the first-stage output at ss_hot, and by 53 and 129 ps at tt
+(``make summing-node``, an .ac group delay at 200 MHz, code 32). The budget of design review R1 is
+40 ps, which a one-pole estimate turns into about 2.5 deg of phase error at 100 ps. This is the
+largest known contribution to the phase error at tt, and it is open.
+
+Whole circuit
+-------------
+
+With straight triangles, the whole circuit still gave 4.95 deg of phase error over every eighth
+code at tt (``signoff sim`` of sweep), and 6.7 deg over the stepped codes, with the phase late by
+up to 8 deg at codes 32 to 56 against codes 0, 16 and 62. Single-code runs at tt that took the
+phase at three places located it. An ideal mixer on the simulated triangles stays within 0.9 deg
+of the law, and the mixers' own summed output within 0.45 deg, but OUT is late by 5.8 deg at code
+32 and 8.0 deg at code 48 against code 16 (whole circuit, 30 ns at each of codes 16, 32, 48, 56
+and 62, tt). The error
+is the converter's. In mid-quadrant the sum is a trapezoid whose corner lies only 60 to 190 ps
+before the crossing, while near a quadrant boundary it is a triangle whose turn lies 250 ps before
+it. The converter's second stage swings 0.84 V on 2.1 kohm and needs about 100 ps to come out of
+limiting, so it resolves a crossing late when the corner comes shortly before it.
+
+The first set state fixed the integrator ramps but not the mixer side of the coupling capacitors.
+The operating point then left the ramp difference on the coupling capacitors, which showed as
+about 10 mV of offset on the I triangle and decayed only with the 20 ns coupling time constant.
+The duty cycle wandered from 50.3 to 55.6% as codes changed sign. The set state now holds both
+ends of each coupling capacitor at their tt steady-state values.
+
+A code change switches the gates of up to 36 steering pairs at once, about 0.2 pC from VDD. The
+package inductance and the 100 pF of decoupling rang at 500 MHz with a decay time of 2L/R = 10 ns,
+2.6 mV peak-to-peak on the die, and the phase followed it. A damping branch of 200 pF in series
+with 2.5 ohm of rsil, near the characteristic impedance of the network, removed the ring
+(``step probe`` at tt, codes 0, 128 and 160).
+
+Keeping one eighth of the unit current in each idle input pair's tail was tried against the slow
+phase creep after a code change. The run overlapped a change of the converter, so its effect is
+not known, and it was not kept. A later probe showed the mixers' output settled within 1 ns of
+the change, which points at the converter's input coupling instead.
+
+Triangle kink
+-------------
+
+In the first whole-circuit run at tt, each triangle had a kink in the middle of every ramp, which
+is exactly where its own zero crossing lies. An ideal mixer on those triangles already gave
+2.35 deg of phase error over every eighth code, and the transistors gave 4.3 deg in the sweep
+(``signoff sim`` of sweep at tt). The switch pair's common source follows the high level of the
+divider output, and about 90 fF of binary-source drain capacitance on that node drew current
+through the on switch, so the switch current swung from 162 to 230 uA around its 192 uA mean.
+The high level itself dropped 50 mV when the latch entered hold, because its 4 um hold pair did
+not fully steer. The integrator now has a 12u/0.13u tail cascode that hides the sources'
+capacitance, biased by a 22 kohm lift between the IB pin and the mirror node, with the CMFB units
+cascoded from the same gate. The divider's hold pair is 8 um wide. An ideal mixer on the new
+triangles gives 0.51 deg (whole circuit at tt, 80 ns at code 0). About 25 fF on the tail node
+still follows the high level and leaves a smooth 0.8 deg bow.
+
+The cascode first cut the tail current by 15%, because the 2 um sources lose about 25% of their
+current per volt of drain voltage. The tail fingers are 10% wider, and the CMFB fingers were
+retuned to 2.27 um with a 2 um CMFB cascode, after a 1.5 um one left 10.8 to 17 mV of
+common-mode error at SET = 15. A 48 um clock pair in the divider flattened its high level but
+raised the residual error with the cascode in place, and was not kept.
+
+Bias accuracy
+-------------
+
+With the tail cascode, the integrator's IB pin sits at 0.76 to 0.85 V. The bias block's 1 um NMOS
+sink that feeds the PMOS gate line saw 0.4 V more drain voltage than the reference diode at
+ff_cold, so every PMOS output ran 13% high there and 7% low at ss_cold (integrator IB of 22.7 and
+18.6 uA against 20 uA, bias and integrators at the operating point). Lengthening the reference,
+the sink and the level sink to 4 um gave 22.2 and 18.9 uA. The rest comes from the PMOS output,
+which has only 0.23 V across it at ss_cold, and from the sink's remaining drain-voltage error. The
+triangle amplitude follows the integrator current. Cascodes on both mirrors are the fix, not yet
+made.
+
+Benches and tools
+-----------------
+
+ngspice's co-simulation bridge to Icarus stalled with no error when the decoder's output port was
+one 36-bit vector. Any port wider than 32 bits stalls it. The wrapper ``tb/decoder_cosim.sv`` now
+has two 18-bit output ports.
+
+The co-simulation model adds 1 ns to every output by default. The fixture sets ``delay=1p`` on it
+and 100 ps on the input bridge, so a code lands 100 ps after its update clock edge with 50 ps edges.
+
+A pulse source with zero width came out as a sawtooth in the mixer bench, because ngspice treats a
+zero width as unset. A repeating PWL replaced it.
+
+Transient runs that started with ``uic`` left the integrator bias node charging for tens of
+nanoseconds. The block benches start from an operating point with ``.ic`` instead.

@@ -1,0 +1,99 @@
+Design review
+=============
+
+Tauquad's plan was reviewed before design by reviewers who had no part in it and who worked
+concrete failing cases by hand. A second review of the plan added two more cases. The table
+gives each case that held, the fix that the design carries, and the test or run that covers it.
+A case marked open has no covering run yet, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The summing node carries every array drain, so its pole (66 to 78 ps) bends the phase law
+       near each quadrant corner by 1.4 deg or more, which a model of summed currents cannot see.
+     - Serious
+     - A common-gate cascode on each side isolates the array drains. The node and the converter
+       front end must settle within 40 ps at ss_hot.
+     - ``make summing-node`` (block run, recorded in the design notes). The agreement row and the
+       model test with a 100 ps pole are open.
+   * - R2
+     - Common-mode feedback leaves the integrator's differential level free, so PMOS mismatch puts
+       about 25 mV of offset on the triangle and moves the duty cycle by 12 points.
+     - Serious
+     - The triangle reaches the mixers through series cap_cmim, and the mixer inputs sit at
+       VCM_REF through rppd.
+     - duty_mismatch (8 seeds at tt). The model's mismatch samples are open.
+   * - R3
+     - Two CMOS stages and an inverter threshold that follows VDD/2 move the edges by 5.3 to 8.6 ps
+       under the supply sine, over the 5 ps limit.
+     - Serious
+     - The converter's CML stages give at least 10 mV/ps, its first CMOS stage is a cross-coupled
+       pair of AC-coupled self-biased inverters, and one driver drives OUT.
+     - supply_pushing at every corner, and ``make converter-supply`` at ss_hot and ss_cold.
+   * - R4
+     - With the triangle DC-coupled, the mixer input pair sits in weak inversion at ss_cold and
+       compresses the triangle by 4.8 to 5.9 deg.
+     - Serious
+     - AC coupling frees VCM_REF, which a replica half-slice sets, and the input devices keep at
+       least 0.15 V of overdrive at ss_cold and ff_cold.
+     - function_corners, and the slice DC sweep ``tb/blocks/mixers_slice_dc.sp``.
+   * - R5
+     - A core of separate unit cells and unbounded benches take CI past 30 minutes.
+     - Serious
+     - Each slice is one device per function, every bench but start-up starts from a set state,
+       and each bench states its length.
+     - The CPU time of each bench in the CI log, listed in the README.
+   * - R6
+     - Benches that start from the DC operating point see the integrator clamped for several leak
+       time constants, and a start-up figure can call a slow drift settled.
+     - Serious
+     - Time constants of at most 25 ns, a set state (.ic) with 20 ns of settling, a measurement
+       that refuses a drifting window, and code 0 repeated at the end of the steps bench.
+     - The steps bench's repeat_gap_deg row, the drift test of the measurement, and the startup row.
+   * - R7
+     - A model that reports one zero crossing turns summed pair offset into phase that the
+       transistors do not show.
+     - Moderate
+     - The model squares the weighted sum and takes the phase of its fundamental.
+     - Open, with the model.
+   * - R8
+     - The phase law's step was written as T/512 per code instead of T/256.
+     - Moderate
+     - Corrected to 1.406 deg per code.
+     - The measurement's delay test (one step reads 1.406 deg). The model test is open.
+   * - R9
+     - A CMFB margin taken with the switch pair driven statically describes a clamped state, and
+       one SET value hides a loop gain that moves several times.
+     - Moderate
+     - The cmfb bench biases both switch gates equally, refuses its figure unless both outputs lie
+       within 10 mV of VCM_INT, and prints the margin at SET = 0 and 15 too.
+     - cmfb_margin.
+   * - R10
+     - A fixed VCM_INT fails ff_cold (switch pair in triode) or ss_cold (PMOS loads out of
+       saturation).
+     - Moderate
+     - VCM_INT is referenced to VDD, about 0.45 V below it.
+     - ``tb/blocks/integrator_divider.sp`` at ff_cold and ss_cold, and function_corners.
+   * - S1
+     - Nothing defined which SEG bit drives which binary slice. Swapped weight-2 and weight-4
+       slices pass every stepped and swept code, because there n[2] always equals n[1], yet code 3
+       lies 2.8 deg late and code 4 2.8 deg early.
+     - Serious
+     - SEG_x0, SEG_x1 and SEG_x2 drive the slices of weight 1, 2 and 4, and SEG_x3 to SEG_x17 the
+       weight-8 slices. The steps bench steps codes 3 and 4.
+     - The project row segment_order (steps.step_3_4_deg within 0.7 to 2.1 deg), and the decoder
+       testbench, which checks each bit's weight.
+   * - S2
+     - The first converter stage clips, so mixer and amplifier offsets are already edge shifts
+       before the AC coupling. 5 mV of offset leaves about 23 ps of pulse-width error after it.
+     - Serious
+     - Open. A slow differential feedback from the limited output to the amplifier input,
+       filtered by rppd and cap_cmim, is the planned cure.
+     - duty_mismatch (8 seeds at tt).

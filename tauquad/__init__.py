@@ -1,0 +1,1 @@
+"""Tauquad phase interpolator: measurement, model and bench drivers."""

@@ -1,0 +1,260 @@
+"""Bench drivers and figure extraction"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from tauquad import phase, stimulus
+
+ROOT = Path(__file__).resolve().parent.parent
+FREQUENCY = 1e9
+PERIOD_NS = 1.0
+CORNER_VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+
+
+class BenchError(RuntimeError):
+    """A bench that cannot give its figures."""
+
+
+def say(text):
+    print(f"{sys.argv[1] if len(sys.argv) > 1 else 'bench'}: {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file written with one time column and named vectors."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BenchError(f"{path} holds a line that is not numbers: {error}") from error
+    if header[0] != "time" or data.shape[0] < 10 or data.shape[1] != len(header):
+        raise BenchError(f"{path} has no time column or too few rows")
+    columns = {"time": data[:, 0]}
+    for name in names:
+        if name not in header:
+            raise BenchError(f"{path} has no column {name}")
+        columns[name] = data[:, header.index(name)]
+    return columns
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise BenchError("SIGNOFF_DIR is not set; run the bench through signoff")
+    return Path(folder)
+
+
+def code_phases(bench, columns, periods):
+    """Phase, duty and shortest pulse of each code slot of a bench's schedule."""
+    results = []
+    for slot in stimulus.slots_of(bench):
+        reference = stimulus.REFERENCE_NS * 1e-9
+        window = phase.measure(columns["time"], columns["v(out)"], CORNER_VDD / 2, slot.window_ns * 1e-9,
+                               periods, FREQUENCY, reference)
+        if slot.window_ns + (periods + 1.5) * PERIOD_NS > slot.end_ns + 1e-9:
+            raise BenchError(f"the window at code {slot.code} runs past the next code change")
+        results.append((slot.code, window))
+        say(f"code {slot.code:3d}: phase {window.phase_deg:8.3f} deg, duty {window.duty_pct:6.2f} %, "
+            f"drift {window.drift_deg:+.3f} deg")
+    return results
+
+
+# Stepped bench
+STEPS_MONOTONIC = [0, 16, 32, 48, 62, 63, 64, 65, 80]
+
+
+def steps_deck(folder):
+    """Write the steps deck around the netlist and header that signoff gives."""
+    slots = stimulus.slots_of("steps")
+    fixture = (ROOT / "tb" / "whole_circuit.inc").read_text()
+    decoder = ROOT / "build" / "decoder" / "decoder_cosim.vvp"
+    if not decoder.exists():
+        raise BenchError(f"{decoder} is missing; run make rtl first")
+
+    # Link the decoder here, because ngspice lowers the case of a path in sim_args
+    link = folder / "decoder_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(decoder)
+    fixture = fixture.replace("$ROOT/build/decoder/decoder_cosim.vvp", "./decoder_cosim.vvp")
+    stop = slots[-1].end_ns + 1.0
+    lines = ["* Tauquad stepped codes",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {ROOT / 'cells' / 'tauquad_analog.spice'}",
+             fixture,
+             (ROOT / "tb" / "initial_state.inc").read_text(),
+             *stimulus.code_sources(slots),
+             "vsupply vdd_pad 0 {vdd}",
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "save v(out)",
+             f"tran 2p {stop:g}n 0 5p",
+             "wrdata steps.txt v(out)",
+             ".endc",
+             ".end"]
+    deck = folder / "steps.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+FAILURES = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
+                      r"interrupted due to error|Unable to open input file", re.M)
+
+
+def run_ngspice(deck, folder):
+    """Run ngspice in the run folder, and fail on any error it reports."""
+    say(f"running ngspice on {deck.name}")
+    started = time.time()
+    log = folder / f"{deck.stem}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = FAILURES.findall(text)
+    if done.returncode or bad:
+        raise BenchError(f"ngspice failed (exit {done.returncode}): {' | '.join(bad[:3])}; see {log}")
+    say(f"ngspice finished in {time.time() - started:.0f} s")
+
+
+def steps():
+    folder = run_folder()
+    deck = steps_deck(folder)
+    run_ngspice(deck, folder)
+    columns = read_columns(folder / "steps.txt", ["v(out)"])
+    results = code_phases("steps", columns, periods=2)
+
+    # Unwrap the phases in schedule order against the linear law
+    codes = [code for code, _ in results]
+    phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
+    first, repeated = phases[0], phases[-1]
+    repeat_gap = (repeated - first + 180.0) % 360.0 - 180.0
+    measured = dict(zip(codes[:-1], phases[:-1]))
+
+    # Print each phase and the figures
+    for code in codes[:-1]:
+        figure(f"phase_code_{code}_deg", measured[code])
+    error_values = phase.errors(codes[:-1], phases[:-1])
+    low, high = phase.duty_extremes([window.duty_pct for _, window in results])
+    figure("min_step_deg", phase.smallest_step([measured[code] for code in STEPS_MONOTONIC]))
+    figure("error_max_deg", phase.largest_error(error_values))
+    figure("duty_min_pct", low)
+    figure("duty_max_pct", high)
+    figure("shortest_pulse_ps", min(window.shortest_pulse_ps for _, window in results))
+    figure("repeat_gap_deg", abs(repeat_gap))
+    figure("step_3_4_deg", measured[4] - measured[3])
+    figure("drift_max_deg", max(abs(window.drift_deg) for _, window in results))
+
+
+# Deck benches with a post script
+def sweep():
+    columns = read_columns(run_folder() / "sweep.txt", ["v(out)"])
+    results = code_phases("sweep", columns, periods=2)
+    codes = [code for code, _ in results]
+    phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
+    for code, value in zip(codes, phases):
+        figure(f"phase_code_{code}_deg", value)
+    figure("error_max_deg", phase.largest_error(phase.errors(codes, phases)))
+
+
+def duty():
+    columns = read_columns(run_folder() / "duty.txt", ["v(out)"])
+    results = code_phases("duty", columns, periods=4)
+    for code, window in results:
+        figure(f"duty_code_{code}_pct", window.duty_pct)
+    figure("deviation_max_pct", max(abs(window.duty_pct - 50.0) for _, window in results))
+
+
+def edge_deviation(edges, start, stop):
+    """Peak-to-peak deviation of edge times from a straight-line fit, in ps."""
+    chosen = np.array([t for t in edges if start <= t < stop])
+    if chosen.size < 20:
+        raise BenchError(f"only {chosen.size} edges between {start * 1e9:g} and {stop * 1e9:g} ns")
+    index = np.arange(chosen.size)
+    if np.any(np.abs(np.diff(chosen) - PERIOD_NS * 1e-9) > 0.2e-9):
+        raise BenchError("an edge is missing or doubled in the supply window")
+    slope, offset = np.polyfit(index, chosen, 1)
+    residual = chosen - (slope * index + offset)
+    return 1e12 * (residual.max() - residual.min())
+
+
+def supply():
+    columns = read_columns(run_folder() / "supply.txt", ["v(out)"])
+    rising, falling = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
+    worst = 0.0
+    for slot in stimulus.slots_of("supply"):
+        # Fit over two ripple periods at 100 MHz and more
+        start, stop = (slot.window_ns + 1.0) * 1e-9, slot.end_ns * 1e-9
+        if stop - start < 20e-9:
+            raise BenchError("the supply window is shorter than two ripple periods")
+        for name, edges in (("rising", rising), ("falling", falling)):
+            value = edge_deviation(edges, start, stop)
+            figure(f"edge_pp_{name}_code_{slot.code}_ps", value)
+            worst = max(worst, value)
+    figure("edge_pp_ps", worst)
+
+
+def startup():
+    """Time from the end of the supply ramp until every edge lies within 1 deg of its final phase."""
+    columns = read_columns(run_folder() / "startup.txt", ["v(out)"])
+    slot = stimulus.slots_of("startup")[0]
+    ramp_end = 20e-9
+    final_start, final_stop = (slot.end_ns - 30.0) * 1e-9, slot.end_ns * 1e-9
+
+    # Refuse a final window that still drifts
+    phase.measure(columns["time"], columns["v(out)"], CORNER_VDD / 2, final_start, 28, FREQUENCY,
+                  stimulus.REFERENCE_NS * 1e-9)
+    rising, falling = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
+    last_bad = ramp_end
+    for edges in (rising, falling):
+        final = [t for t in edges if final_start <= t < final_stop]
+        if len(final) < 20:
+            raise BenchError("too few edges in the final window")
+        final_phase = np.angle(np.mean(np.exp(2j * math.pi * FREQUENCY * np.array(final))))
+        for t in edges:
+            if t < ramp_end or t >= final_stop:
+                continue
+            error = math.degrees((2 * math.pi * FREQUENCY * t - final_phase + math.pi) % (2 * math.pi) - math.pi)
+            if abs(error) > 1.0:
+                last_bad = max(last_bad, t)
+        # A period with no edge counts as unsettled
+        gaps = np.diff([t for t in edges if ramp_end <= t < final_stop])
+        for index in np.nonzero(gaps > 1.5 * PERIOD_NS * 1e-9)[0]:
+            last_bad = max(last_bad, [t for t in edges if ramp_end <= t < final_stop][index + 1])
+    if last_bad > final_start:
+        raise BenchError(f"the output is still unsettled at {last_bad * 1e9:.2f} ns, inside the final window")
+    figure("settle_ns", (last_bad - ramp_end) * 1e9)
+
+
+BENCHES = {"steps": steps, "sweep": sweep, "duty": duty, "supply": supply, "startup": startup}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run a Tauquad bench or read its waveforms.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args()
+    try:
+        BENCHES[arguments.bench]()
+    except (BenchError, phase.MeasurementError) as error:
+        print(f"{arguments.bench}: refused: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,19 @@
+Tauquad duty cycle
+.include $ROOT/cells/tauquad_analog.spice
+.include $ROOT/tb/whole_circuit.inc
+.include $ROOT/tb/initial_state.inc
+.include $ROOT/tb/duty_codes.inc
+
+* Supply
+vsupply vdd_pad 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out)
+* Run 20 ns to settle, then codes 0 and 32 for 12 ns each
+tran 2p 45n 0 5p
+wrdata duty.txt v(out)
+.endc
+.end

@@ -1,0 +1,21 @@
+Tauquad supply power
+.include $ROOT/cells/tauquad_analog.spice
+.include $ROOT/tb/whole_circuit.inc
+.include $ROOT/tb/initial_state.inc
+.include $ROOT/tb/power_codes.inc
+
+* Supply
+vsupply vdd_pad 0 {vdd}
+
+.control
+set num_threads=1
+save v(vdd_pad) i(vsupply) v(out)
+
+* Run 40 ns, average ten output cycles after the settle interval
+tran 2p 40n 0 5p
+let supply_power = -v(vdd_pad)*i(vsupply)
+meas tran power_w avg supply_power from=25n to=35n
+let power_mw = power_w*1000
+print power_mw
+.endc
+.end

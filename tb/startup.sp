@@ -1,0 +1,20 @@
+Tauquad start-up
+.include $ROOT/cells/tauquad_analog.spice
+.include $ROOT/tb/whole_circuit.inc
+
+.include $ROOT/tb/startup_codes.inc
+
+* Supply
+* Ramp the supply over 20 ns with both clocks running
+vsupply vdd_pad 0 pwl(0 0 20n {vdd})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out)
+* Start from zero, with no set state, and run 230 ns after the ramp
+tran 2p 253n 0 5p uic
+wrdata startup.txt v(out)
+.endc
+.end

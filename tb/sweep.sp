@@ -1,0 +1,19 @@
+Tauquad phase sweep, every eighth code
+.include $ROOT/cells/tauquad_analog.spice
+.include $ROOT/tb/whole_circuit.inc
+.include $ROOT/tb/initial_state.inc
+.include $ROOT/tb/sweep_codes.inc
+
+* Supply
+vsupply vdd_pad 0 {vdd}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(out)
+* Run 20 ns to settle, then 32 codes of 8 ns
+tran 2p 277n 0 5p
+wrdata sweep.txt v(out)
+.endc
+.end
