@@ -19,13 +19,13 @@ XCNEUT1P IN_P first_p cap_cmim w=2.4u l=2.4u
 XCNEUT1N IN_N first_n cap_cmim w=2.4u l=2.4u
 
 * second stage
-* tail 8 units, 400 uA
-XMTAIL2 tail_second IB VSS VSS sg13_lv_nmos w=32u l=0.5u ng=8 ad=4.64p as=5.8p pd=34.3u ps=42.9u
+* tail 12 units, 600 uA, for a faster second stage at about the same gain
+XMTAIL2 tail_second IB VSS VSS sg13_lv_nmos w=48u l=0.5u ng=12 ad=6.96p as=8.12p pd=51.5u ps=60.1u
 XMIN2P second_n first_p tail_second VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.32p as=2.9p pd=18.3u ps=22.9u
 XMIN2N second_p first_n tail_second VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.32p as=2.9p pd=18.3u ps=22.9u
-* loads 2.1 kohm, 0.42 V drop, on the quiet rail so the inverter inputs follow their own supply
-XRLOAD2P quiet second_p VSS rppd w=2u l=16u b=0
-XRLOAD2N quiet second_n VSS rppd w=2u l=16u b=0
+* loads 1.56 kohm, 0.47 V drop, on the quiet rail so the inverter inputs follow their own supply
+XRLOAD2P quiet second_p VSS rppd w=2u l=12u b=0
+XRLOAD2N quiet second_n VSS rppd w=2u l=12u b=0
 * Cross the Miller capacitance of the second pair with 15 fF, so the first stage settles faster.
 XCNEUT2P first_p second_p cap_cmim w=3u l=3u
 XCNEUT2N first_n second_n cap_cmim w=3u l=3u
@@ -45,17 +45,21 @@ XRFEEDP sense_n coupled_p VSS rppd w=0.5u l=195u b=0
 XRFEEDN sense_p coupled_n VSS rppd w=0.5u l=195u b=0
 
 * cross-coupled pair
-* Size it at one fifth of the inverters, because a stronger pair adds hysteresis and delay.
-XMCROSSNP sense_n sense_p VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMCROSSPP sense_n sense_p quiet quiet sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-XMCROSSNN sense_p sense_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XMCROSSPN sense_p sense_n quiet quiet sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* Size it at one twentieth of the inverters. The inverters take over 100 ps to decide, and with a
+* stronger pair the decision waits until after the next corner of the summed triangles, which bends
+* the phase law late in each quadrant. At one fifth the converter delay spread by 26 ps over a
+* quadrant at tt. With this pair and the smaller buffers it spreads by 19 ps.
+XMCROSSNP sense_n sense_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCROSSPP sense_n sense_p quiet quiet sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.26p as=0.26p pd=2.18u ps=2.18u
+XMCROSSNN sense_p sense_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMCROSSPN sense_p sense_n quiet quiet sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.26p as=0.26p pd=2.18u ps=2.18u
 
 * buffers
-XMBUFNP drive_p sense_n VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.16p as=1.74p pd=9.16u ps=13.7u
-XMBUFPP drive_p sense_n quiet quiet sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-XMBUFNN drive_n sense_p VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=1.16p as=1.74p pd=9.16u ps=13.7u
-XMBUFPN drive_n sense_p quiet quiet sg13_lv_pmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
+* Keep them at 0.4 of the inverters, so the sense nodes carry little load and swing sooner.
+XMBUFNP drive_p sense_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
+XMBUFPP drive_p sense_n quiet quiet sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.16p as=1.16p pd=9.16u ps=9.16u
+XMBUFNN drive_n sense_p VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
+XMBUFPN drive_n sense_p quiet quiet sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.16p as=1.16p pd=9.16u ps=9.16u
 
 * output driver, inv_16 size
 XMDRIVEN OUT drive_n VSS VSS sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=1.72p as=1.93p pd=16.5u ps=18.5u

@@ -112,15 +112,18 @@ XQ16 IN_Q_P IN_Q_N SEG_Q16 VBU ARRAY_P ARRAY_N VDD VSS tauquad_mixers_slice weig
 XQ17 IN_Q_P IN_Q_N SEG_Q17 VBU ARRAY_P ARRAY_N VDD VSS tauquad_mixers_slice weight=8
 
 * Cascodes
-* Tie the gates to VDD, because no bias line can sit higher and the
-* cascode Vgs at ss_cold already leaves the array drains only 0.465 V.
-* The length of 0.3 um gives a lower threshold than the minimum length.
-XCASCODE_P SUM_P VDD ARRAY_P VSS sg13_lv_nmos w=50u l=0.3u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u    ; 0.76 mA, array drains at 0.465 V at ss_cold
-XCASCODE_N SUM_N VDD ARRAY_N VSS sg13_lv_nmos w=50u l=0.3u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u
+* Tie the gates to VDD, because no bias line can sit higher.
+* Use 0.2 um, which cuts the array-drain pole from 32 to 28 ps at tt. The
+* threshold rises at shorter lengths, and 0.2 um still leaves the input
+* devices 0.06 V above saturation at ss_cold.
+XCASCODE_P SUM_P VDD ARRAY_P VSS sg13_lv_nmos w=50u l=0.2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u    ; 0.76 mA, array drains at 0.44 V at ss_cold
+XCASCODE_N SUM_N VDD ARRAY_N VSS sg13_lv_nmos w=50u l=0.2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u
 
 * Summing loads
-XLOAD_P VDD SUM_P VSS rppd w=2u l=2.3u    ; 330 ohm at tt
-XLOAD_N VDD SUM_N VSS rppd w=2u l=2.3u
+* Keep them at 270 ohm, because the summing pole then drops by a fifth and
+* the summing node sits 0.045 V higher, which the converter's first tail needs at ss_hot.
+XLOAD_P VDD SUM_P VSS rppd w=2u l=1.85u    ; 270 ohm at tt, SUM at VDD - 0.21 V
+XLOAD_N VDD SUM_N VSS rppd w=2u l=1.85u
 
 * Estimated wire loads
 CWIRE_SUM_P SUM_P VSS 10f    ; estimated wire, cascode to converter

@@ -71,8 +71,8 @@ from 4.9 to 5.8 ps. The duty cycle with mismatch therefore rests on the inverter
 With 300 fF coupling capacitors, the inverters' bias took about 15 ns to follow a change in the DC
 content of the sum. In the whole circuit the output duty cycle was still 45% at the end of the
 20 ns settle interval, and after a code change the phase crept for more than 5 ns. The
-capacitors are now 95 fF, which settles in about 4 ns. Run ``step probe``, codes 0, 128 and 160
-at tt, whole circuit, before and after.
+capacitors are now 95 fF, which settles in about 4 ns (whole circuit, codes 0, 128 and 160 at tt,
+before and after).
 
 The converter alone, with the supply sine of the supply-pushing row and the 95 fF coupling, moves
 its rising and falling edges by 3.04 and 3.12 ps peak-to-peak at ss_hot and by 4.73 and 5.19 ps at
@@ -82,11 +82,36 @@ and 430 ps at the slow corners, against the 70 ps that the budget gives the CMOS
 slope at the first CMOS input is 2.8 to 4.4 mV/ps against the 10 mV/ps of design review R3. Both
 are open.
 
-The summing node and the converter front end, driven at the mixer pins, lag by 62 ps to the
-summing node and 93 ps to the first-stage output at ss_hot, and by 53 and 129 ps at tt
-(``make summing-node``, an .ac group delay at 200 MHz, code 32). The budget of design review R1 is
-40 ps, which a one-pole estimate turns into about 2.5 deg of phase error at 100 ps. This is the
-largest known contribution to the phase error at tt, and it is open.
+The summing node and the converter front end, driven at the mixer pins, first read a lag of 62 ps
+to the summing node and 93 ps to the first-stage output at ss_hot, and 53 and 129 ps at tt
+(``make summing-node``, an .ac group delay at 200 MHz, code 32). The 129 ps was an artefact of the
+measurement, as explained below, and the true first-stage lag at tt was 80 ps. The budget
+of design review R1 is 40 ps.
+
+The phase-law error of the converter was attacked a second time, and this brought the sweep at tt
+from 4.95 to 3.94 deg, within the 4 deg of the function_typical row (``signoff sim`` of sweep at
+tt, before and after). The mixers' cascodes went from
+0.3 to 0.2 um and their summing loads from 330 to 270 ohm, which moved the summing node up to
+VDD - 0.21 V. The converter's second stage went from 400 to 600 uA on 1.56 kohm loads, its
+cross-coupled pair from one fifth to one twentieth of the inverters, and its buffers to half
+size. The lag from the mixer pins fell from 53.5 to 42.0 ps at the summing node and from 80 to
+70 ps at the first-stage output at tt (phase delay at 30 MHz, ``make summing-node``). Over codes
+0, 16, 32, 48 and 64 at tt, whole circuit, the phase error went from -3.5 to +5.7 deg to -2.3 to
++4.6 deg. The cost is a second tail in triode at ss_hot and ss_cold, and more supply pushing in the
+converter alone, 5.45 and 4.48 ps (rising and falling) at ss_hot and 5.53 and 5.40 ps at ss_cold
+(``make converter-supply`` after the change, with a 270 ohm stand-in for the summing loads). Probing every stage's crossing against
+the ideal weighted sum showed where the error comes from. The summing node's delay varies by only
+2 ps over the codes and the second stage's by about 4 ps, while the inverters flip about 140 ps
+after their input crosses zero. For late-quadrant codes the next corner of the triangle sum
+arrives inside that interval. The inverter input has a slope of 2.6 mV/ps, where design review R3
+asks for 10 mV/ps, so the amplifier stages need more gain-bandwidth.
+
+Two tries on the way failed. Halving both load resistors and shrinking the coupling capacitors to
+50 fF made the converter miss edges at ss_cold under the supply sine, because the slope at the
+inverter input could no longer flip the cross-coupled pair. The bench's group delay at 200 MHz
+read 129 ps where the true lag was 80 ps, because the cross-coupled pair rests balanced at the
+operating point and rings near 200 MHz in the .ac analysis, and the neutralizing capacitors carry
+it back into the first stage. The bench now reads the phase delay at 30 MHz as well.
 
 Whole circuit
 -------------
@@ -97,11 +122,10 @@ up to 8 deg at codes 32 to 56 against codes 0, 16 and 62. Single-code runs at tt
 phase at three places located it. An ideal mixer on the simulated triangles stays within 0.9 deg
 of the law, and the mixers' own summed output within 0.45 deg, but OUT is late by 5.8 deg at code
 32 and 8.0 deg at code 48 against code 16 (whole circuit, 30 ns at each of codes 16, 32, 48, 56
-and 62, tt). The error
-is the converter's. In mid-quadrant the sum is a trapezoid whose corner lies only 60 to 190 ps
-before the crossing, while near a quadrant boundary it is a triangle whose turn lies 250 ps before
-it. The converter's second stage swings 0.84 V on 2.1 kohm and needs about 100 ps to come out of
-limiting, so it resolves a crossing late when the corner comes shortly before it.
+and 62, tt). The error is the converter's. In mid-quadrant the sum is a trapezoid whose corner
+lies only 60 to 190 ps before the crossing, while near a quadrant boundary it is a triangle whose
+turn lies 250 ps before it. A later probe of every stage showed that the inverters, which flip
+about 140 ps after their input crosses zero, are the slow part (see the converter entries).
 
 The first set state fixed the integrator ramps but not the mixer side of the coupling capacitors.
 The operating point then left the ramp difference on the coupling capacitors, which showed as
@@ -109,11 +133,19 @@ about 10 mV of offset on the I triangle and decayed only with the 20 ns coupling
 The duty cycle wandered from 50.3 to 55.6% as codes changed sign. The set state now holds both
 ends of each coupling capacitor at their tt steady-state values.
 
+The supply-pushing row failed at tt with 7.6 ps against 5 ps (``signoff run``, supply bench).
+A whole-circuit run at code 0 with the same 20 mV, 100 MHz sine located it by the edges' deviation
+from a straight-line fit at each stage: 1.0 ps at the divider output, 1.2 ps on the triangles,
+1.5 ps at the summing node and 5.4 ps at OUT. The converter adds about 4 ps in the whole circuit,
+twice what it showed alone with a current-source stand-in. Its cause inside the converter is not
+located yet. One difference is that the real summing loads carry VDD ripple into the converter's
+input common mode, which the stand-in did not. This is open.
+
 A code change switches the gates of up to 36 steering pairs at once, about 0.2 pC from VDD. The
 package inductance and the 100 pF of decoupling rang at 500 MHz with a decay time of 2L/R = 10 ns,
 2.6 mV peak-to-peak on the die, and the phase followed it. A damping branch of 200 pF in series
 with 2.5 ohm of rsil, near the characteristic impedance of the network, removed the ring
-(``step probe`` at tt, codes 0, 128 and 160).
+(whole circuit at tt, codes 0, 128 and 160).
 
 Keeping one eighth of the unit current in each idle input pair's tail was tried against the slow
 phase creep after a code change. The run overlapped a change of the converter, so its effect is

@@ -94,6 +94,7 @@ A case marked open has no covering run yet, and its row stands in ``signoff/pend
      - The first converter stage clips, so mixer and amplifier offsets are already edge shifts
        before the AC coupling. 5 mV of offset leaves about 23 ps of pulse-width error after it.
      - Serious
-     - Open. A slow differential feedback from the limited output to the amplifier input,
-       filtered by rppd and cap_cmim, is the planned cure.
-     - duty_mismatch (8 seeds at tt).
+     - Open. A slow differential feedback from the limited output to the first-stage loads,
+       filtered by rppd and cap_cmim, was built and measured but not kept, because its loop gain
+       of about 1 removed only half of a 5 mV offset's duty error and it added supply pushing.
+     - duty_mismatch (8 seeds at tt, 1.07% at worst), which does not yet reach the 3-sigma case.

@@ -11,9 +11,9 @@ Vcell vdd_die vdd_cell 0
 Ibias vdd_die ib_pin 50u
 Rbias vdd_die ib_pin 1meg
 
-* summing node stand-in
-XRSUMP vdd_die sum_p 0 rppd w=4u l=4.9u b=0
-XRSUMN vdd_die sum_n 0 rppd w=4u l=4.9u b=0
+* summing node stand-in, 270 ohm loads as in the mixers
+XRSUMP vdd_die sum_p 0 rppd w=4u l=4u b=0
+XRSUMN vdd_die sum_n 0 rppd w=4u l=4u b=0
 Isump sum_p 0 pulse({0.76m+swing} {0.76m-swing} {-half/2} {half-1p} {half-1p} 2p 1n)
 Isumn sum_n 0 pulse({0.76m-swing} {0.76m+swing} {-half/2} {half-1p} {half-1p} 2p 1n)
 Rsump sum_p 0 100k

@@ -94,9 +94,8 @@ meas ac front_end_lag_1g find lag_first at=1e9
 meas ac gain_first find vm(first) at=2e8
 meas ac gain_summing find vm(summing) at=2e8
 
-* Take the phase delay at 30 MHz as well
-* The latch after the second stage sits balanced in the operating point and rings near 200 MHz in this
-* analysis, which bends the group delay of both stage outputs there. Read the slow phase instead.
+* Take the phase delay at 30 MHz as well, because the latch after the second stage sits balanced
+* in the operating point and rings near 200 MHz in this analysis, which bends the group delay there.
 meas ac summing_phase find vp(summing) at=3e7
 meas ac first_phase find vp(first) at=3e7
 meas ac second_phase find vp(second) at=3e7

@@ -39,10 +39,44 @@ its slice to the positive input pair.
 
 ## Results
 
-Figures come from `signoff run` and `signoff sim` on the schematic (no block is drawn yet). The
-run that made each figure is named beside it.
+Figures come from `signoff run signoff/tauquad.toml -j 8` (the run that `make test` makes) on the
+schematic, with estimated wire loads and no block drawn yet. Rows marked unmet stand in
+`signoff/pending` with their reasons.
 
-RESULTS_TABLE
+| Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
+|---|---|---|---|---|---|---|---|
+| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 3.94 | | | | met |
+| monotonic | steps.min_step_deg | at least 0 deg | 0.67 | 0.15 | 0.24 | 0.88 | met |
+| function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 5.38 | 15.0 | 11.1 | 3.18 | unmet |
+| duty_low | steps.duty_min_pct | at least 47% | 50.45 | 50.68 | 50.74 | 50.37 | met |
+| duty_high | steps.duty_max_pct | at most 53% | 51.26 | 51.73 | 51.80 | 50.99 | met |
+| duty_mismatch | duty.deviation_max_pct, 8 seeds | at most 3% | 1.07 | | | | met |
+| supply_pushing | supply.edge_pp_ps | at most 5 ps | 8.94 | 30.4 | 32.9 | 5.75 | unmet |
+| power | power.power_mw, code 32 | at most 8 mW | 5.74 | | | | met |
+| cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 52.0 | 52.1 | 59.3 | 49.4 | met |
+| startup | startup.settle_ns | at most 200 ns | 120 | 129 | 149 | 96 | met |
+| decoder_bench | decoder.failures | 0 | 0 | | | | met |
+| decoder_reset | decoder.unknown_after_reset | 0 | 0 | | | | met |
+| segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.36 | 1.89 | 1.80 | 1.35 | met |
+| repeat | steps.repeat_gap_deg (project row) | at most 0.1 deg | 0.02 | 0.71 | 0.52 | 0.06 | unmet |
+| linearity, agreement | error model | 4 and 1.5 deg | | | | | not built |
+| flow_slack_slow, flow_slack_fast, flow_violations | decoder flow | 0 | | | | | not built |
+
+The stretch rows (linearity_stretch and the jitter estimate) have no bench yet.
+
+Each bench runs ngspice on one thread. The CPU time of each run, taken as the wall time of its
+folder in the same sign-off run on 8 cores, is given below. The whole spec check took 20 minutes.
+
+| Bench | Simulated length | CPU time per run | Runs |
+|---|---|---|---|
+| steps | 156 ns | 368 to 451 s | 4 corners |
+| sweep | 276 ns | 816 s | tt |
+| supply | 68 ns | 159 to 193 s | 4 corners |
+| duty | 44 ns | 122 to 135 s | 8 seeds at tt |
+| power | 40 ns | 100 s | tt |
+| startup | 252 ns | 638 to 767 s | 4 corners |
+| cmfb | .op and .ac | 1 s | 4 corners |
+| decoder | Icarus | under 1 s | once |
 
 ## Use
 
