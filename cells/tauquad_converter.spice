@@ -32,16 +32,16 @@ XCNEUT2N first_n second_n cap_cmim w=3u l=3u
 
 * coupling capacitors, 95 fF against about 50 fF of inverter input
 * Keep the coupling small, because the inverter bias must follow the DC content of the sum within a few nanoseconds of a code change. With 300 fF it took 15 ns.
-XCCOUPLEP second_p coupled_p cap_cmim w=8u l=8u
+XCCOUPLEP second_p coupled_p cap_cmim w=8u l=8u $ 95 fF
 XCCOUPLEN second_n coupled_n cap_cmim w=8u l=8u
 
 * self-biased inverters
-XMSELFNP sense_n coupled_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.45p as=2.17p pd=11.2u ps=16.7u
-XMSELFPP sense_n coupled_p quiet quiet sg13_lv_pmos w=15u l=0.13u ng=6 ad=2.17p as=2.9p pd=16.7u ps=22.3u
+XMSELFNP sense_n coupled_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.45p as=2.17p pd=11.2u ps=16.7u $ about 50 fF of input against the 95 fF coupling; half size decided no faster
+XMSELFPP sense_n coupled_p quiet quiet sg13_lv_pmos w=15u l=0.13u ng=6 ad=2.17p as=2.9p pd=16.7u ps=22.3u $ 1.5 x the NMOS, threshold near mid-rail
 XMSELFNN sense_p coupled_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.45p as=2.17p pd=11.2u ps=16.7u
 XMSELFPN sense_p coupled_n quiet quiet sg13_lv_pmos w=15u l=0.13u ng=6 ad=2.17p as=2.9p pd=16.7u ps=22.3u
 * Keep the feedback resistors at 100 kohm so that they do not load the second stage. The input bias then settles in about 4 ns.
-XRFEEDP sense_n coupled_p VSS rppd w=0.5u l=195u b=0
+XRFEEDP sense_n coupled_p VSS rppd w=0.5u l=195u b=0 $ 100 kohm
 XRFEEDN sense_p coupled_n VSS rppd w=0.5u l=195u b=0
 
 * cross-coupled pair
@@ -75,7 +75,7 @@ XMLOADP quiet dummy quiet quiet sg13_lv_pmos w=26.88u l=0.13u ng=12 ad=3.9p as=4
 XCLOADWIRE dummy VSS cap_cmim w=3.6u l=3.6u
 
 * decoupling
-XCDECAP VDD VSS cap_cmim w=40u l=40u
+XCDECAP VDD VSS cap_cmim w=40u l=40u $ 2.4 pF local charge for the first stage's loads on VDD
 
 * quiet rail
 * Filter the second stage and the CMOS part through 60 ohm into 95 pF, so about a quarter of a 100 MHz supply ripple reaches them.

@@ -8,16 +8,18 @@ Integrator common-mode feedback
 -------------------------------
 
 The CMFB tail, first drawn from 0.5 um fingers, gave 15% less than its one-eighth ratio because of
-narrow-width effects, which left up to 110 mV of common-mode offset. The CMFB and tail sources are
+narrow-width effects, which left up to 110 mV of common-mode offset (``tb/cmfb.sp`` operating point,
+four corners). The CMFB and tail sources are
 now built from the same 2 um finger, with the CMFB fingers 4% wider to offset their lower drain
 voltage.
 
 An 8u/2u CMFB pair put a pole near 80 MHz with the 60 kohm sense resistors, and the phase margin
-was 15 to 20 deg. A 4u/1u pair and 54 fF feedforward capacitors across the sense resistors raised
+was 15 to 20 deg (``tb/cmfb.sp``, four corners). A 4u/1u pair and 54 fF feedforward capacitors across the sense resistors raised
 it to 48.7 deg or more at every corner and SET value (``tb/cmfb.sp`` through the block runner).
 
 At ss_cold and SET = 15, with both switch gates at the mid level, a 3 um switch pair left the tail
-node at 0.1 V and the outputs 27 mV from VCM_INT. The pair is now 6 um wide.
+node at 0.1 V and the outputs 27 mV from VCM_INT (``tb/cmfb.sp`` at ss_cold). The pair is now 6 um
+wide.
 
 The sense resistors alone predicted an 18 ns differential leak, but the PMOS loads' output
 resistance (about 80 kohm) and the switch pair cut it to about 12 ns. Raising the sense resistors
@@ -30,14 +32,16 @@ Divider
 
 With the bench's fixed 0.75 V clock level, the divider tail fell to 0.13 V at the clock crossing,
 and at ss_cold the tail gave only 290 uA of its 400 uA. Widening the clock pair and the tail
-recovered 326 uA. AC coupling of the clock input was not tried.
+recovered 326 uA (``tb/blocks/integrator_divider.sp`` at ss_cold). AC coupling of the clock input
+was not tried.
 
 Mixers
 ------
 
 With the cascode gates at VDD and a minimum-length cascode, the array drains fell to 0.36 to
 0.41 V at ss_cold, which put the input devices out of saturation. Minimum length has the higher
-threshold in this kit, and the body effect adds to it. A 50u/0.3u cascode gives 0.464 V.
+threshold in this kit, and the body effect adds to it. A 50u/0.3u cascode gives 0.464 V
+(``tb/blocks/mixers_slice_dc.sp`` at ss_cold).
 
 The first sizing (0.25u/0.38u input fingers, 60u/0.3u cascode) gave a summing-node time constant
 of 47 ps at ss_hot. The cascode source node dominates, with about 200 fF of cascode gate, unit
@@ -50,7 +54,8 @@ Converter
 
 A 32 kohm bias resistor on each AC-coupled inverter looked like about 4 kohm through the coupling
 capacitor, against the second stage's 2 kohm loads. It cut the second stage's gain by about 40%
-and turned its output into a sine. The resistors are now 100 kohm.
+and turned its output into a sine (``tb/blocks/converter_transient.sp`` at tt). The resistors are
+now 100 kohm.
 
 With only 2.4 pF of local decoupling, each 0.1 pC edge of the output driver bounced the die by 85
 to 105 mV through the 1 nH, and a large undamped decoupling capacitor rang near 750 MHz. The second
@@ -66,7 +71,8 @@ tail headroom allows. Neutralizing capacitors across both stages cut the front-e
 A slow offset-cancelling loop from the limited output back to the first-stage loads was built and
 measured, then left out. Its loop gain was only about 1, so a 5 mV offset moved the amplifier duty
 from 48.0 to 49.1% instead of back to 50%, and it raised the rising-edge supply pushing at ss_cold
-from 4.9 to 5.8 ps. The duty cycle with mismatch therefore rests on the inverters' own AC coupling.
+from 4.9 to 5.8 ps (``tb/blocks/converter_offset.sp`` at tt and ``converter_supply.sp`` at ss_cold).
+The duty cycle with mismatch therefore rests on the inverters' own AC coupling.
 
 With 300 fF coupling capacitors, the inverters' bias took about 15 ns to follow a change in the DC
 content of the sum. In the whole circuit the output duty cycle was still 45% at the end of the
