@@ -23,6 +23,13 @@ Xmixers triangle_i_p triangle_i_n triangle_q_p triangle_q_n
 + SEG_Q0 SEG_Q1 SEG_Q2 SEG_Q3 SEG_Q4 SEG_Q5 SEG_Q6 SEG_Q7 SEG_Q8 SEG_Q9 SEG_Q10 SEG_Q11 SEG_Q12 SEG_Q13 SEG_Q14 SEG_Q15 SEG_Q16 SEG_Q17
 + vbu sum_p sum_n VDD VSS tauquad_mixers
 
+* Summing loads
+* Keep the loads outside the drawn mixers core, so their value can follow the converter's input.
+* Keep them at 270 ohm, because the summing pole then drops by a fifth and
+* the summing node sits 0.045 V higher, which the converter's first tail needs at ss_hot.
+Xload_p VDD sum_p VSS rppd w=2u l=1.85u    ; 270 ohm at tt, SUM at VDD - 0.21 V
+Xload_n VDD sum_n VSS rppd w=2u l=1.85u
+
 * Converter
 Xconverter sum_p sum_n ib_converter OUT VDD VSS tauquad_converter
 

@@ -119,14 +119,8 @@ XQ17 IN_Q_P IN_Q_N SEG_Q17 VBU ARRAY_P ARRAY_N VDD VSS tauquad_mixers_slice weig
 XCASCODE_P SUM_P VDD ARRAY_P VSS sg13_lv_nmos w=50u l=0.2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u    ; 0.76 mA, array drains at 0.44 V at ss_cold
 XCASCODE_N SUM_N VDD ARRAY_N VSS sg13_lv_nmos w=50u l=0.2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u
 
-* Summing loads
-* Keep them at 270 ohm, because the summing pole then drops by a fifth and
-* the summing node sits 0.045 V higher, which the converter's first tail needs at ss_hot.
-XLOAD_P VDD SUM_P VSS rppd w=2u l=1.85u    ; 270 ohm at tt, SUM at VDD - 0.21 V
-XLOAD_N VDD SUM_N VSS rppd w=2u l=1.85u
-
 * Estimated wire loads
-CWIRE_SUM_P SUM_P VSS 10f    ; estimated wire, cascode to converter
+CWIRE_SUM_P SUM_P VSS 10f    ; estimated wire, cascode drains
 CWIRE_SUM_N SUM_N VSS 10f
 CWIRE_ARRAY_P ARRAY_P VSS 30f    ; estimated wire, array drain bus
 CWIRE_ARRAY_N ARRAY_N VSS 30f

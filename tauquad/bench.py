@@ -103,6 +103,7 @@ def steps_deck(folder):
              "vsupply vdd_pad 0 {vdd}",
              ".control",
              "set num_threads=1",
+             "set xtrtol=7",
              "set wr_singlescale",
              "set wr_vecnames",
              "save v(out)",

@@ -10,6 +10,8 @@ vsupply vdd_pad 0 pwl(0 0 20n {vdd})
 
 .control
 set num_threads=1
+* Keep trtol at 7, because the decoder's XSPICE devices otherwise force it to 1 and cost a third of the run
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(out)
