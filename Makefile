@@ -44,3 +44,13 @@ test: rtl
 
 clean:
 	rm -rf build
+
+# Draw the mixers core from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout:
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tauquad_mixers.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
+	@grep -E "^(schematic size|core|placed|Total DRC|wrote)" build/layout/magic.log

@@ -119,13 +119,4 @@ XQ17 IN_Q_P IN_Q_N SEG_Q17 VBU ARRAY_P ARRAY_N VDD VSS tauquad_mixers_slice weig
 XCASCODE_P SUM_P VDD ARRAY_P VSS sg13_lv_nmos w=50u l=0.2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u    ; 0.76 mA, array drains at 0.44 V at ss_cold
 XCASCODE_N SUM_N VDD ARRAY_N VSS sg13_lv_nmos w=50u l=0.2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u
 
-* Estimated wire loads
-CWIRE_SUM_P SUM_P VSS 10f    ; estimated wire, cascode drains
-CWIRE_SUM_N SUM_N VSS 10f
-CWIRE_ARRAY_P ARRAY_P VSS 30f    ; estimated wire, array drain bus
-CWIRE_ARRAY_N ARRAY_N VSS 30f
-CWIRE_IN_I_P IN_I_P VSS 10f    ; estimated wire, input line across the array
-CWIRE_IN_I_N IN_I_N VSS 10f
-CWIRE_IN_Q_P IN_Q_P VSS 10f
-CWIRE_IN_Q_N IN_Q_N VSS 10f
 .ends tauquad_mixers
