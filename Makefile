@@ -45,8 +45,9 @@ test: rtl
 clean:
 	rm -rf build
 
-# Draw the mixers core from the kit's device generators
+# Draw the mixers core from the kit's device generators, then picture it
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout
 
@@ -54,3 +55,4 @@ layout:
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tauquad_mixers.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@grep -E "^(schematic size|core|placed|Total DRC|wrote)" build/layout/magic.log
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/tauquad_mixers.gds build/layout/tauquad_mixers.png

@@ -77,7 +77,6 @@ proc device {type width length fingers} {
     set handle [open $definition.mag]
     set layer ""
     set strips {}
-    set pads {}
     set left 1e9
     set right -1e9
     set bottom 1e9
@@ -163,20 +162,19 @@ set bands {
     input_minus_n {TAIL_MINUS IN_N}   {ARRAY_N}
     driver_n     {VSS* SEG SEG_BAR}   {SEG_BAR SEG_DRIVE}
     driver_p     {VDD* SEG SEG_BAR}   {SEG_BAR SEG_DRIVE}
-    buses        {IN_I_P* IN_I_N* IN_Q_P* IN_Q_N* ARRAY_P* ARRAY_N* VDD* VSS*} {}
+    buses        {IN_I_P* VSS* IN_I_N* VDD* IN_Q_P* VSS* IN_Q_N* VDD* ARRAY_P* VSS* ARRAY_N* VSS*} {}
 }
 
 # Columns
-set column_width 10.6
 set columns {}
-lappend columns [dict create kind tap width 2.4]
-lappend columns [dict create kind dummy width $column_width]
+lappend columns [dict create kind tap]
+lappend columns [dict create kind dummy]
 for {set c 0} {$c < $slices} {incr c} {
-    lappend columns [dict create kind slice width $column_width \
+    lappend columns [dict create kind slice \
         bottom [lindex $order $c] top [lindex $order [expr {$slices - 1 - $c}]]]
 }
-lappend columns [dict create kind dummy width $column_width]
-lappend columns [dict create kind cascode width 15.8]
+lappend columns [dict create kind dummy]
+lappend columns [dict create kind cascode]
 
 # Devices of one column in one band
 # Each device is {geometry drain gate source}, with terminals named by track.
@@ -257,12 +255,30 @@ proc net {column band track} {
     return "${track}_$slice"
 }
 
+# Generate every device and size the columns
+# A column holds its widest device row with 0.8 um to spare, and a slice
+# column never less than the 9.9 um that its eleven trunk places take.
+array set widest {tap 3.0 slice 9.9 cascode 0.0}
+foreach column $columns {
+    set kind [dict get $column kind]
+    set group [expr {$kind eq "dummy" ? "slice" : $kind}]
+    foreach {band upper lower} $bands {
+        set width 0.0
+        foreach device [column_devices $column $band] {
+            set shape $geometry([lindex $device 0])
+            set width [expr {$width + [dict get $shape right] - [dict get $shape left] + 0.6}]
+        }
+        set widest($group) [expr {max($widest($group), $width + 0.2)}]
+    }
+}
+
 # Place columns
 set x 0.0
 set index 0
 foreach column $columns {
+    set kind [dict get $column kind]
     dict set column left $x
-    set x [expr {$x + [dict get $column width]}]
+    set x [expr {$x + $widest([expr {$kind eq "dummy" ? "slice" : $kind}])}]
     dict set column right $x
     lset columns $index $column
     incr index
@@ -271,20 +287,38 @@ set core_left 0.0
 set core_right $x
 puts "core width [snap $core_right] um in [llength $columns] columns"
 
-# Generate every device before placement
-foreach column $columns {
-    foreach {band upper lower} $bands {
-        column_devices $column $band
+# Role of a net in a slice column
+proc role {column name} {
+    set bottom [dict get $column bottom]
+    switch -regexp -matchvar match -- $name {
+        {^STEER_(.*)$} {return [expr {[lindex $match 1] eq $bottom ? "STEER" : "STEER_B"}]}
+        {^IN_[IQ]_P$} {return IN_P}
+        {^IN_[IQ]_N$} {return IN_N}
+        {^SEG_BAR_} {return SEG_BAR}
+        {^SEG_DRIVE_} {return SEG_DRIVE}
+        {^SEG_} {return SEG}
+        {^TAIL_PLUS_} {return TAIL_PLUS}
+        {^TAIL_MINUS_} {return TAIL_MINUS}
     }
+    return $name
 }
+
+# Trunk places in a slice column, 0.9 um apart
+set trunk_slot {VSS 0 ARRAY_P 1 STEER 2 TAIL_MINUS 2 IN_P 3 VDD 4 ARRAY_N 5
+                TAIL_PLUS 6 IN_N 7 SEG 8 STEER_B 8 SEG_BAR 9 VBU 9 SEG_DRIVE 10}
+
 cellname create tauquad_mixers
 load tauquad_mixers
 drc off
 
 # Stack bands
-# Track pitch 0.6 um, 0.3 um wide. Each device row has a substrate tie
-# below it, and the driver PMOS row an N-well tie instead.
-set pitch 0.6
+# Tracks are 0.3 um wide on a 1 um pitch, which keeps the coupling between
+# the array drains and between the inputs low. The channel between the two
+# source rows only carries the steering nodes and is packed at 0.6 um. Each
+# device row has a substrate tie below it, and the driver PMOS row an N-well
+# tie instead.
+set pitch 1.0
+set channel_pitch 0.6
 set y 0.0
 set tracks {}
 set ties {}
@@ -301,7 +335,7 @@ foreach {band upper lower} $bands {
     }
     if {$band eq "channel"} {
         foreach slice $channel_slices {
-            set y [expr {$y - $pitch}]
+            set y [expr {$y - $channel_pitch}]
             set channel_track($slice) $y
         }
         set y [expr {$y - $pitch}]
@@ -385,6 +419,8 @@ foreach column $columns {
 set placed 0
 foreach column $columns {
     array unset column_tracks
+    array unset via_x
+    array unset drawn
     set centre [expr {([dict get $column left] + [dict get $column right]) / 2.0}]
     foreach {band upper lower} $bands {
         set devices [column_devices $column $band]
@@ -439,6 +475,7 @@ foreach column $columns {
             set target $upper_y($gate)
             rect metal2 [expr {$first - 0.13}] $gate_y [expr {$first + 0.13}] [expr {$target + 0.15}]
             via via2 metal2 metal3 $first $target
+            lappend via_x($band,$gate) $first
 
             # Lead drains down and sources up
             set index 0
@@ -456,9 +493,11 @@ foreach column $columns {
                 via via1 metal1 metal2 $strip_x $via_y
                 if {$index % 2 == 0} {
                     set target $lower_y($drain)
+                    lappend via_x($band,$drain) $strip_x
                     rect metal2 [expr {$strip_x - 0.13}] [expr {$target - 0.15}] [expr {$strip_x + 0.13}] [expr {$via_y + 0.15}]
                 } else {
                     set target $upper_y($source)
+                    lappend via_x($band,$source) $strip_x
                     rect metal2 [expr {$strip_x - 0.13}] [expr {$via_y - 0.15}] [expr {$strip_x + 0.13}] [expr {$target + 0.15}]
                 }
                 via via2 metal2 metal3 $strip_x $target
@@ -467,55 +506,80 @@ foreach column $columns {
         }
     }
 
-    # Draw this column's own tracks
-    set left [expr {[dict get $column left] + 0.15}]
-    set right [expr {[dict get $column right] - 0.15}]
-    foreach entry $tracks {
-        lassign $entry band track y
-        if {[string index $track end] ne "*" && [info exists column_tracks($band,$track)]} {
-            rect metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
-        }
-    }
-
     # Collect the tracks of every net in this column
     array unset net_tracks
     foreach entry $tracks {
         lassign $entry band track y
         if {[string index $track end] eq "*" || [info exists column_tracks($band,$track)]} {
-            lappend net_tracks([net $column $band $track]) $y
+            lappend net_tracks([net $column $band $track]) [list $y $band $track]
         }
     }
     if {[dict get $column kind] eq "slice"} {
         foreach slice [list [dict get $column bottom] [dict get $column top]] {
             if {[info exists channel_track($slice)]} {
-                lappend net_tracks(STEER_$slice) $channel_track($slice)
+                lappend net_tracks(STEER_$slice) [list $channel_track($slice) channel $slice]
             }
         }
     }
     if {[dict get $column kind] eq "tap"} {
         foreach entry $ties {
             lassign $entry band tie
-            if {$band eq "driver_p"} {
-                lappend net_tracks(VDD) $tie
-            } else {
-                lappend net_tracks(VSS) $tie
-            }
+            set name [expr {$band eq "driver_p" ? "VDD" : "VSS"}]
+            lappend net_tracks($name) [list $tie tie $band]
         }
     }
 
-    # Join each net's tracks with a vertical trunk
-    set trunk_x [expr {[dict get $column left] + 0.45}]
+    # Place each net's trunk
+    # Slice columns give every role its own place, with nets of disjoint
+    # extent sharing one, and keep the P and N members of a pair apart.
+    set sequence 0
+    array unset trunk_at
     foreach name [lsort [array names net_tracks]] {
-        set ys [lsort -real $net_tracks($name)]
-        if {[llength $ys] < 2} {
+        if {[llength $net_tracks($name)] < 2} {
             continue
         }
+        if {[dict get $column kind] eq "slice"} {
+            set slot [dict get $trunk_slot [role $column $name]]
+        } else {
+            set slot $sequence
+            incr sequence
+        }
+        set trunk_at($name) [expr {[dict get $column left] + 0.45 + 0.9 * $slot}]
+        foreach entry $net_tracks($name) {
+            lassign $entry y band track
+            lappend via_x($band,$track) $trunk_at($name)
+        }
+    }
+
+    # Draw this column's own tracks as far as their vias reach
+    foreach entry $tracks {
+        lassign $entry band track y
+        if {[string index $track end] ne "*" && [info exists column_tracks($band,$track)]} {
+            set xs [lsort -real $via_x($band,$track)]
+            set left [expr {[lindex $xs 0] - 0.15}]
+            set right [expr {max([lindex $xs end] + 0.15, $left + 0.6)}]
+            rect metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+            lappend drawn($band,$track) [list $left $y $right]
+        }
+    }
+
+    # Label the segment input and the summing nodes
+    set kind [dict get $column kind]
+    foreach {band track} {driver_n SEG input_plus_p ARRAY_N input_minus_n ARRAY_N} {
+        if {[info exists drawn($band,$track)] && $kind ne "dummy"} {
+            lassign [lindex $drawn($band,$track) 0] left y right
+            port_label [net $column $band $track] metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+        }
+    }
+
+    # Draw the trunks
+    foreach name [array names trunk_at] {
+        set trunk_x $trunk_at($name)
+        set ys [lsort -real [lmap entry $net_tracks($name) {lindex $entry 0}]]
         rect metal4 [expr {$trunk_x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$trunk_x + 0.15}] [expr {[lindex $ys end] + 0.15}]
         foreach y $ys {
             via via3 metal3 metal4 $trunk_x $y
         }
-        set trunk($name,[dict get $column left]) $trunk_x
-        set trunk_x [expr {$trunk_x + $pitch}]
     }
 
     # Tie the substrate and well strips to the supply trunks
@@ -523,7 +587,7 @@ foreach column $columns {
         foreach entry $ties {
             lassign $entry band tie
             set name [expr {$band eq "driver_p" ? "VDD" : "VSS"}]
-            set tie_x $trunk($name,[dict get $column left])
+            set tie_x $trunk_at($name)
             via via1 metal1 metal2 $tie_x $tie
             via via2 metal2 metal3 $tie_x $tie
             rect metal2 [expr {$tie_x - 0.2}] [expr {$tie - 0.2}] [expr {$tie_x + 0.2}] [expr {$tie + 0.2}]
@@ -541,23 +605,6 @@ foreach entry $tracks {
         port_label $name metal3 $core_left [expr {$y - 0.15}] [expr {$core_left + 1.0}] [expr {$y + 0.15}]
     }
 }
-foreach column $columns {
-    set kind [dict get $column kind]
-    set left [expr {[dict get $column left] + 0.15}]
-    foreach entry $tracks {
-        lassign $entry band track y
-        if {$kind eq "slice" && $band eq "driver_n" && $track eq "SEG"} {
-            set slice [dict get $column bottom]
-            set name "SEG_[string index $slice 0][string range $slice 1 end]"
-            port_label $name metal3 $left [expr {$y - 0.15}] [expr {$left + 1.0}] [expr {$y + 0.15}]
-        }
-        if {$kind eq "cascode" && $track eq "ARRAY_N"} {
-            set name [net $column $band $track]
-            port_label $name metal3 $left [expr {$y - 0.15}] [expr {$left + 1.0}] [expr {$y + 0.15}]
-        }
-    }
-}
-
 # Check in Magic and write
 drc on
 drc catchup

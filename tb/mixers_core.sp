@@ -50,6 +50,11 @@ XDUT IN_I_P IN_I_N IN_Q_P IN_Q_N
 + SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW
 + VBU SUM_P SUM_N VDD 0 tauquad_mixers
 
+* Operating point
+* Skip gmin stepping and go straight to source stepping, because gmin stepping
+* on the extracted core stalled for minutes at ff_cold and at tt.
+.option gminsteps=0
+
 .control
 set num_threads=1
 echo "mixers_core: operating points at five segment words"
