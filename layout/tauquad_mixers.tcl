@@ -329,10 +329,13 @@ foreach slice $order {
     }
 }
 foreach {band upper lower} $bands {
+    # Lay the tracks above the row
     foreach track $upper {
         set y [expr {$y - $pitch}]
         lappend tracks [list $band $track $y]
     }
+
+    # Pack the channel
     if {$band eq "channel"} {
         foreach slice $channel_slices {
             set y [expr {$y - $channel_pitch}]
@@ -344,6 +347,8 @@ foreach {band upper lower} $bands {
     if {$band eq "buses"} {
         continue
     }
+
+    # Fit the tallest device of the row and its tie
     set device_top -1e9
     set device_bottom 1e9
     foreach column $columns {
@@ -358,6 +363,8 @@ foreach {band upper lower} $bands {
     set tie [expr {$origin + $device_bottom - 0.75}]
     lappend ties [list $band $tie]
     set y [expr {$tie - 0.35}]
+
+    # Lay the tracks below the row
     foreach track $lower {
         set y [expr {$y - $pitch}]
         lappend tracks [list $band $track $y]
