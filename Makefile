@@ -53,6 +53,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 layout:
 	@mkdir -p build/layout
+	rm -f build/layout/tauquad_mixers.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tauquad_mixers.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@grep -E "^(schematic size|core|placed|Total DRC|wrote)" build/layout/magic.log
+	@test -s build/layout/tauquad_mixers.gds || (grep -i error build/layout/magic.log; exit 1)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/tauquad_mixers.gds build/layout/tauquad_mixers.png

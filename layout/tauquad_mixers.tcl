@@ -148,7 +148,10 @@ proc weight {slice} {
 # Bands from top to bottom
 # Gates and sources leave each device upwards and drains downwards, each to
 # the track of its net. A name in upper case with a star is a track across
-# the whole core, any other name a track inside one column.
+# the whole core, any other name a track inside one column. The input drains
+# land straight on the array buses and the input buses sit next to the input
+# rows, because every micron of those nets loads the summing node and the
+# triangles.
 set bands {
     dummy_top    {VSS*}               {VSS*}
     source_top   {VSS* VBU*}          {STEER_B VSS*}
@@ -156,13 +159,13 @@ set bands {
     source_bottom {VSS* VBU*}         {STEER VSS*}
     dummy_bottom {VSS*}               {VSS*}
     switches     {STEER SEG_DRIVE SEG_BAR} {TAIL_PLUS TAIL_MINUS}
-    input_plus_p {TAIL_PLUS IN_P}     {ARRAY_N}
-    input_plus_n {TAIL_PLUS IN_N}     {ARRAY_P}
-    input_minus_p {TAIL_MINUS IN_P}   {ARRAY_P}
-    input_minus_n {TAIL_MINUS IN_N}   {ARRAY_N}
+    input_plus_p {TAIL_PLUS IN_P}     {ARRAY_N*}
+    input_plus_n {TAIL_PLUS IN_N}     {ARRAY_P*}
+    input_minus_p {TAIL_MINUS IN_P}   {ARRAY_P*}
+    input_minus_n {TAIL_MINUS IN_N}   {ARRAY_N*}
+    buses        {IN_I_P* VSS* IN_I_N* VDD* IN_Q_P* VSS* IN_Q_N* VDD*} {}
     driver_n     {VSS* SEG SEG_BAR}   {SEG_BAR SEG_DRIVE}
     driver_p     {VDD* SEG SEG_BAR}   {SEG_BAR SEG_DRIVE}
-    buses        {IN_I_P* VSS* IN_I_N* VDD* IN_Q_P* VSS* IN_Q_N* VDD* ARRAY_P* VSS* ARRAY_N* VSS*} {}
 }
 
 # Columns
@@ -195,8 +198,8 @@ proc column_devices {column band} {
     }
     if {$kind eq "cascode"} {
         switch $band {
-            input_plus_p {return [list [list [sized sg13_lv_nmos XCASCODE_P] ARRAY_N IN_P TAIL_PLUS]]}
-            input_minus_n {return [list [list [sized sg13_lv_nmos XCASCODE_N] ARRAY_N IN_N TAIL_MINUS]]}
+            switches {return [list [list [sized sg13_lv_nmos XCASCODE_P] TAIL_PLUS SEG_DRIVE STEER]]}
+            driver_n {return [list [list [sized sg13_lv_nmos XCASCODE_N] SEG_DRIVE SEG SEG_BAR]]}
         }
         return {}
     }
@@ -215,10 +218,10 @@ proc column_devices {column band} {
             set device [switch_device $weight]
             return [list [list $device TAIL_PLUS SEG_DRIVE STEER] [list $device TAIL_MINUS SEG_BAR STEER]]
         }
-        input_plus_p {return [list [list [input_device $weight] ARRAY_N IN_P TAIL_PLUS]]}
-        input_plus_n {return [list [list [input_device $weight] ARRAY_P IN_N TAIL_PLUS]]}
-        input_minus_p {return [list [list [input_device $weight] ARRAY_P IN_P TAIL_MINUS]]}
-        input_minus_n {return [list [list [input_device $weight] ARRAY_N IN_N TAIL_MINUS]]}
+        input_plus_p {return [list [list [input_device $weight] ARRAY_N* IN_P TAIL_PLUS]]}
+        input_plus_n {return [list [list [input_device $weight] ARRAY_P* IN_N TAIL_PLUS]]}
+        input_minus_p {return [list [list [input_device $weight] ARRAY_P* IN_P TAIL_MINUS]]}
+        input_minus_n {return [list [list [input_device $weight] ARRAY_N* IN_N TAIL_MINUS]]}
         driver_n {
             return [list [list [sized sg13_lv_nmos XDRIVER_N1] SEG_BAR SEG VSS*] \
                          [list [sized sg13_lv_nmos XDRIVER_N2] SEG_DRIVE SEG_BAR VSS*]]
@@ -238,8 +241,8 @@ proc net {column band track} {
     }
     set kind [dict get $column kind]
     if {$kind eq "cascode"} {
-        set names {input_plus_p,TAIL_PLUS ARRAY_P input_plus_p,IN_P VDD input_plus_p,ARRAY_N SUM_P
-                   input_minus_n,TAIL_MINUS ARRAY_N input_minus_n,IN_N VDD input_minus_n,ARRAY_N SUM_N}
+        set names {switches,STEER ARRAY_P switches,SEG_DRIVE VDD switches,TAIL_PLUS SUM_P
+                   driver_n,SEG_BAR ARRAY_N driver_n,SEG VDD driver_n,SEG_DRIVE SUM_N}
         return [dict get $names "$band,$track"]
     }
     set slice [dict get $column bottom]
@@ -250,7 +253,6 @@ proc net {column band track} {
         IN_P {return "IN_${mixer}_P"}
         IN_N {return "IN_${mixer}_N"}
         SEG {return "SEG_$slice"}
-        ARRAY_P - ARRAY_N {return $track}
     }
     return "${track}_$slice"
 }
@@ -545,6 +547,11 @@ foreach column $columns {
         if {[llength $net_tracks($name)] < 2} {
             continue
         }
+
+        # Join the array buses in the cascode column alone
+        if {[dict get $column kind] ne "cascode" && $name in {ARRAY_P ARRAY_N}} {
+            continue
+        }
         if {[dict get $column kind] eq "slice"} {
             set slot [dict get $trunk_slot [role $column $name]]
         } else {
@@ -572,8 +579,8 @@ foreach column $columns {
 
     # Label the segment input and the summing nodes
     set kind [dict get $column kind]
-    foreach {band track} {driver_n SEG input_plus_p ARRAY_N input_minus_n ARRAY_N} {
-        if {[info exists drawn($band,$track)] && $kind ne "dummy"} {
+    foreach {labelled band track} {slice driver_n SEG cascode switches TAIL_PLUS cascode driver_n SEG_DRIVE} {
+        if {$kind eq $labelled && [info exists drawn($band,$track)]} {
             lassign [lindex $drawn($band,$track) 0] left y right
             port_label [net $column $band $track] metal3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
         }
