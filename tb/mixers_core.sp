@@ -28,7 +28,7 @@ RIN_Q_P VCM_REF IN_Q_P 1k
 RIN_Q_N VCM_REF IN_Q_N 1k
 
 * Summing nodes
-* Hold both at the level the top-level loads give at ss_cold and read the currents.
+* Hold both 0.35 V below the supply, the largest load drop of the plan, and read the currents.
 VSUM_P SUM_SOURCE_P 0 {vdd-0.35}
 VSUM_N SUM_SOURCE_N 0 {vdd-0.35}
 RSUM_P SUM_SOURCE_P SUM_P 1
@@ -38,11 +38,16 @@ RSUM_N SUM_SOURCE_N SUM_N 1
 * The binary slices and the thermometer slice I3 are stepped one at a time,
 * and all others sit low.
 .param step0=0 step1=0 step2=0 step3=0
-VSEG_I0 SEG_I0 0 {vdd*step0}
-VSEG_I1 SEG_I1 0 {vdd*step1}
-VSEG_I2 SEG_I2 0 {vdd*step2}
-VSEG_I3 SEG_I3 0 {vdd*step3}
-VSEG_LOW SEG_LOW 0 0
+VSEG_I0 SOURCE_I0 0 {vdd*step0}
+VSEG_I1 SOURCE_I1 0 {vdd*step1}
+VSEG_I2 SOURCE_I2 0 {vdd*step2}
+VSEG_I3 SOURCE_I3 0 {vdd*step3}
+VSEG_LOW SOURCE_LOW 0 0
+RSEG_I0 SOURCE_I0 SEG_I0 200
+RSEG_I1 SOURCE_I1 SEG_I1 200
+RSEG_I2 SOURCE_I2 SEG_I2 200
+RSEG_I3 SOURCE_I3 SEG_I3 200
+RSEG_LOW SOURCE_LOW SEG_LOW 200
 XDUT IN_I_P IN_I_N IN_Q_P IN_Q_N
 + SEG_I0 SEG_I1 SEG_I2 SEG_I3 SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW
 + SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW SEG_LOW
