@@ -37,10 +37,12 @@ summing-node:
 	$(PYTHON) -m tauquad.blocks tb/blocks/summing_node.sp ss_hot
 
 # Build from source, run the tests and the whole sign-off, then print what is open
-test: rtl
+test: rtl extracted
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/tauquad.toml -j $(JOBS); status=$$?; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	signoff run signoff/mixers.toml -j $(JOBS); mixers=$$?; \
+	signoff run signoff/tauquad.toml -j $(JOBS); whole=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	test $$mixers -eq 0 && test $$whole -eq 0
 
 clean:
 	rm -rf build
@@ -49,7 +51,7 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout
+.PHONY: layout extracted
 
 layout:
 	@mkdir -p build/layout
@@ -58,3 +60,9 @@ layout:
 	@grep -E "^(schematic size|core|placed|Total DRC|wrote)" build/layout/magic.log
 	@test -s build/layout/tauquad_mixers.gds || (grep -i error build/layout/magic.log; exit 1)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/tauquad_mixers.gds build/layout/tauquad_mixers.png
+
+# Extract the core and merge its fingers, so the whole circuit simulates about one device a slice function
+# Magic writes one device per gate finger, which made the whole-circuit benches about twelve times slower.
+extracted: layout
+	signoff extract signoff/mixers.toml tauquad_mixers
+	$(PYTHON) -m tauquad.extraction build/extracted/tauquad_mixers.spice build/extracted/tauquad_mixers_merged.spice

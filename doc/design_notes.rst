@@ -207,3 +207,31 @@ zero width as unset. A repeating PWL replaced it.
 
 Transient runs that started with ``uic`` left the integrator bias node charging for tens of
 nanoseconds. The block benches start from an operating point with ``.ic`` instead.
+
+Mixers layout
+-------------
+
+The first drawn core put every track and trunk on a 0.6 um pitch. Its C-only extraction gave the
+array drains 670 fF and 569 fF, with 229 fF between ARRAY_P and ARRAY_N, and each input line
+about 440 fF, with 145 fF between IN_I_P and IN_I_N (``signoff extract signoff/mixers.toml``,
+extracted). The schematic had estimated 30 fF and 10 fF. The tracks now lie on a 1 um pitch, each
+column track reaches only as far as its vias, the trunks have fixed places that keep the P and N
+members of a pair apart, the input drains land straight on the array buses, and supply tracks
+separate the input buses next to the input rows. The array drains now carry 186 fF and 194 fF and
+the input lines 171 to 186 fF (same extraction). With the top-level loads the summing node lags by
+76.1 ps at ss_hot, against 40.6 ps on the schematic without wire loads (``tb/blocks/summing_node.sp``
+with the extracted core, ss_hot).
+
+Magic's extraction writes one device per gate finger, so the extracted core held 2294 MOS, 322 of
+them dummy fingers with every terminal on VSS, against 398 in the schematic. The whole-circuit
+power bench then took 1278 s of CPU at tt against about 100 s on the schematic, and gave 5.78 mW
+(``signoff sim signoff/tauquad.toml power --corner tt``, extracted core). ``make extracted`` now
+merges the parallel fingers of signoff's extraction into one device each and drops the shorted
+dummies (``tauquad/extraction.py``), which leaves 398 devices and every capacitor of the
+extraction. The power bench then gave 5.774 mW in 328 s against 5.732 mW in 240 s on the
+schematic, both run side by side at tt on a loaded machine.
+
+A plain operating point of the extracted core stalled in gmin stepping for more than seven minutes
+at ff_cold, and a supply sweep from zero stalled at its first point at tt (``tb/mixers_core.sp``,
+extracted). The bench now sets ``gminsteps=0``, so that ngspice goes straight to source stepping,
+and each corner takes about 85 s.
