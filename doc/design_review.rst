@@ -2,9 +2,11 @@ Design review
 =============
 
 Tauquad's plan was reviewed before design by reviewers who had no part in it and who worked
-concrete failing cases by hand. A second review of the plan added two more cases. The table
-gives each case that held, the fix that the design carries, and the test or run that covers it.
-A case marked open has no covering run yet, and its row stands in ``signoff/pending``.
+concrete failing cases by hand. A second review of the plan added two more cases. The first
+circuit was then rerun at every corner with its inner nodes saved (cases C1 to C4), and the
+revised converter plan was checked by hand calculation (cases D1 to D6). The table gives each
+case that held, the fix that the design carries, and the test or run that covers it. A case
+marked open has no covering run yet, and its row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -98,3 +100,74 @@ A case marked open has no covering run yet, and its row stands in ``signoff/pend
        filtered by rppd and cap_cmim, was built and measured but not kept, because its loop gain
        of about 1 removed only half of a 5 mV offset's duty error and it added supply pushing.
      - duty_mismatch (8 seeds at tt, 1.07% at worst), which does not yet reach the 3-sigma case.
+   * - C1
+     - The first circuit's self-biased inverters decided about 210 ps after their inputs crossed at
+       ss_cold, with 1.1 mV/ps on each input. The next corner of the summed triangles fell inside
+       that interval and bent the law late in each quadrant (15.0 deg at ss_cold).
+     - Serious
+     - The converter is AC-coupled from the summing node, each stage sits on a level set for its
+       own tail, and the first rail-to-rail inverter sees at least 5 mV/ps.
+     - function_corners at every corner, and the chain figures that the steps bench prints
+       (inverter slope and delay).
+   * - C2
+     - Supply ripple put common mode on the summing node, a second tail in triode turned it into
+       current, and each inverter decided alone against its own threshold, so OUT moved 22.6 to
+       31.8 ps at ss_cold.
+     - Serious
+     - Tails at least 50 mV inside saturation, a decision that follows the input difference, and
+       a quiet rail for the CMOS part.
+     - supply_pushing at every corner, and the converter supply block bench.
+   * - C3
+     - Every bench started from tt's node levels, so the slow corners were still settling when the
+       codes were measured (repeat 0.71 deg at ss_cold).
+     - Moderate
+     - A set state for each corner, generated from a block run and committed with its generator.
+     - The repeat row at every corner.
+   * - C4
+     - The mixers' unit source kept 17 mV above saturation at ss_hot, a converter tail was in triode
+       at both slow corners, and the bias PMOS outputs moved by -5 to +11% over corners.
+     - Moderate
+     - Wider unit sources, tails set by replica levels, and cascoded bias mirrors.
+     - The operating-point figures of the bias and mixers block benches at ss_cold, ss_hot and
+       ff_cold.
+   * - D1
+     - A gain of 17 to 32 from two resistor-loaded stages leaves each stage a loaded unity-gain
+       frequency of 6 to 10 GHz, so the chain lags enough to cost 2.5 to 4.6 deg.
+     - Serious
+     - The chain is sized by its share of the law error, about 2 deg, from a stage table run
+       through the law calculation with limiting (``tauquad/model.py``).
+     - The steps bench's chain share figure at every corner, and the model's tests.
+   * - D2
+     - A delay-spread figure of 5 ps can be met by three 100 ps poles that still cost 1.27 deg on
+       the stepped codes and 1.74 deg over all codes.
+     - Serious
+     - The figure is the chain's share of the error itself, OUT less the summing node, code by
+       code, printed beside the summing node's own error.
+     - The steps bench's chain and summing-node error figures at every corner.
+   * - D3
+     - The triangles already moved 1.8 to 2.1 ps and the second stage 2.4 ps at ss_cold, so the
+       supply-pushing margin was zero or negative before the CMOS part.
+     - Serious
+     - The front end up to the summing node gets 1.5 ps, found and cut first.
+     - The front-end supply block bench at ss_cold and ss_hot, and supply_pushing.
+   * - D4
+     - AC coupling at the summing node with a 4 ns time constant moves the crossing of code 0 by
+       7.8 ps and of code 32 by 5.9 ps, 0.36 deg of error.
+     - Moderate
+     - A coupling time constant of 10 ns or more.
+     - The law calculation in ``tauquad/model.py`` and function_corners.
+   * - D5
+     - The array drains stay near 0.44 V at ss_cold, so a 0.18 V unit-source saturation voltage at
+       ss_hot leaves 10 to 15 mV, and a higher load resistance lengthens the summing node's lag.
+     - Moderate
+     - A wider unit source, a triangle of 200 mV pp or less, and the added slope bought with
+       current at a lower resistance.
+     - The mixers operating-point block bench at ss_hot and ss_cold.
+   * - D6
+     - Losing at most 15% of the swing in an AC coupling into 50 fF needs a 3.9 ns time constant,
+       which settles in about 18 ns against 8 ns code slots.
+     - Moderate
+     - The swing lost in a coupling counts against the slope figure, and the inverter bias
+       settles within 2 ns of a code change.
+     - The steps bench's inverter-bias figure.
+
