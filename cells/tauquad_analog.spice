@@ -25,10 +25,10 @@ Xmixers triangle_i_p triangle_i_n triangle_q_p triangle_q_n
 
 * Summing loads
 * Keep the loads outside the drawn mixers core, so their value can follow the converter's input.
-* Keep them at 270 ohm, because the summing pole then drops by a fifth and
-* the summing node sits 0.045 V higher, which the converter's first tail needs at ss_hot.
-Xload_p VDD sum_p VSS rppd w=2u l=1.85u    ; 270 ohm at tt, SUM at VDD - 0.21 V
-Xload_n VDD sum_n VSS rppd w=2u l=1.85u
+* Hold the drop near 0.3 V, because the ss_hot stack of unit source, input device and cascode leaves
+* no more for the drop and the summing node's swing at 1.08 V.
+Xload_p VDD sum_p VSS rppd w=2u l=1.96u    ; 0.30 V drop at ss_cold, 0.32 V at ss_hot
+Xload_n VDD sum_n VSS rppd w=2u l=1.96u
 
 * Converter
 Xconverter sum_p sum_n ib_converter OUT VDD VSS tauquad_converter

@@ -21,9 +21,9 @@ XMintegrator_q IB_INT_Q pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=1.
 XMconverter IB_CNV pgate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=3.8p as=4.2p pd=23.6u ps=26.4u $ 50 uA
 
 * Mixer unit-source gate line
-* Replicate the mixer unit finger (6u/2u, 6 uA) ten times, so VBU sets 6 uA per weight in the array
-XMunit_feed VBU pgate VDD VDD sg13_lv_pmos w=24u l=1u ng=6 ad=4.6p as=5.0p pd=28u ps=31u $ 60 uA
-XMunit_diode VBU VBU VSS VSS sg13_lv_nmos w=60u l=2u ng=10 ad=7.3p as=8.1p pd=70u ps=78u $ ten unit fingers
+* Replicate the mixer unit finger (16u/2u, 8 uA) ten times, so VBU sets 8 uA per weight in the array
+XMunit_feed VBU pgate VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ad=6.1p as=6.7p pd=37u ps=41u $ 80 uA
+XMunit_diode VBU VBU VSS VSS sg13_lv_nmos w=160u l=2u ng=10 ad=19.5p as=21.6p pd=187u ps=208u $ ten unit fingers
 XCvbu VBU VSS cap_cmim w=36u l=36u $ 2 pF line decoupling
 
 * Mixer input level

@@ -1,15 +1,18 @@
 * Tauquad I and Q mixers
 
 * Mixer slice
-* One slice carries 6 uA per unit of weight. Every current-carrying device is
+* One slice carries 8 uA per unit of weight. Every current-carrying device is
 * a stack of identical fingers, one per unit of weight, so all slices share
 * one current density and one transfer.
 .subckt tauquad_mixers_slice IN_P IN_N SEG VBU ARRAY_P ARRAY_N VDD VSS weight=1
 
 * Unit finger sizes
-.param source_width=6u source_length=2u
-.param switch_width=0.5u switch_length=0.13u
-.param input_width=0.2u input_length=0.3u
+* Run 8 uA a unit, so the summing loads reach a 0.3 V drop at a lower resistance and a shorter pole.
+* The source's saturation voltage floors near 0.16 V at ss_hot in weak inversion, so its margin comes
+* from the tail level, which the wider input finger raises.
+.param source_width=16u source_length=2u
+.param switch_width=1u switch_length=0.13u
+.param input_width=0.36u input_length=0.3u
 
 * Junction geometry
 * Give the kit's own finger formulas explicitly, because junction areas
@@ -31,12 +34,12 @@ XDRIVER_P2 SEG_DRIVE SEG_BAR VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p 
 * Unit source
 XSOURCE STEER VBU VSS VSS sg13_lv_nmos w={weight*source_width} l={source_length} ng={weight}
 + ad={drain_area(source_width)} as={source_area(source_width)}
-+ pd={drain_perimeter(source_width)} ps={source_perimeter(source_width)}    ; 0.13 V saturation at ss_cold, 0.18 V at ss_hot, long for matching
++ pd={drain_perimeter(source_width)} ps={source_perimeter(source_width)}    ; 0.12 V saturation at ss_cold, 0.16 V at ss_hot, 49 mV margin there
 
 * Steering pair
 XSWITCH_PLUS TAIL_PLUS SEG_DRIVE STEER VSS sg13_lv_nmos w={weight*switch_width} l={switch_length} ng={weight}
 + ad={drain_area(switch_width)} as={source_area(switch_width)}
-+ pd={drain_perimeter(switch_width)} ps={source_perimeter(switch_width)}    ; 25 mV drop at ss_cold
++ pd={drain_perimeter(switch_width)} ps={source_perimeter(switch_width)}    ; 16 mV drop at ss_hot
 XSWITCH_MINUS TAIL_MINUS SEG_BAR STEER VSS sg13_lv_nmos w={weight*switch_width} l={switch_length} ng={weight}
 + ad={drain_area(switch_width)} as={source_area(switch_width)}
 + pd={drain_perimeter(switch_width)} ps={source_perimeter(switch_width)}
@@ -45,7 +48,7 @@ XSWITCH_MINUS TAIL_MINUS SEG_BAR STEER VSS sg13_lv_nmos w={weight*switch_width} 
 * The device on IN_P drains into ARRAY_N, so SUM_P - SUM_N follows IN_P - IN_N.
 XINPUT_PLUS_P ARRAY_N IN_P TAIL_PLUS VSS sg13_lv_nmos w={weight*input_width} l={input_length} ng={weight}
 + ad={drain_area(input_width)} as={source_area(input_width)}
-+ pd={drain_perimeter(input_width)} ps={source_perimeter(input_width)}    ; 0.17 V overdrive at ff_cold, 0.19 V at ss_cold
++ pd={drain_perimeter(input_width)} ps={source_perimeter(input_width)}    ; 0.152 V overdrive at ff_cold, 0.162 V at ss_cold
 XINPUT_PLUS_N ARRAY_P IN_N TAIL_PLUS VSS sg13_lv_nmos w={weight*input_width} l={input_length} ng={weight}
 + ad={drain_area(input_width)} as={source_area(input_width)}
 + pd={drain_perimeter(input_width)} ps={source_perimeter(input_width)}
@@ -113,11 +116,10 @@ XQ17 IN_Q_P IN_Q_N SEG_Q17 VBU ARRAY_P ARRAY_N VDD VSS tauquad_mixers_slice weig
 
 * Cascodes
 * Tie the gates to VDD, because no bias line can sit higher.
-* Use 0.2 um, which cuts the array-drain pole from 32 to 28 ps at tt. The
-* threshold rises at shorter lengths, and 0.2 um still leaves the input
-* devices 0.06 V above saturation at ss_cold.
-XCASCODE_P SUM_P VDD ARRAY_P VSS sg13_lv_nmos w=50u l=0.2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u    ; 0.76 mA, array drains at 0.44 V at ss_cold
-XCASCODE_N SUM_N VDD ARRAY_N VSS sg13_lv_nmos w=50u l=0.2u ng=25 ad=9.8p as=9.8p pd=61.8u ps=61.8u
+* Use 0.25 um, which splits the ss_hot stack evenly. At 0.2 um the threshold rises and the
+* input devices keep only 34 mV, at 0.3 um the cascode itself keeps -10 mV above saturation.
+XCASCODE_P SUM_P VDD ARRAY_P VSS sg13_lv_nmos w=80u l=0.25u ng=40 ad=15.5p as=15.5p pd=97.6u ps=97.6u    ; 1.0 mA, 47 mV and 51 mV margins at ss_hot
+XCASCODE_N SUM_N VDD ARRAY_N VSS sg13_lv_nmos w=80u l=0.25u ng=40 ad=15.5p as=15.5p pd=97.6u ps=97.6u
 
 * Estimated wire loads
 CWIRE_SUM_P SUM_P VSS 10f    ; estimated wire, cascode drains

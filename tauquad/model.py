@@ -1,0 +1,166 @@
+"""Phase law error model"""
+
+import argparse
+import math
+import sys
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from tauquad import phase
+
+PERIOD = 1e-9
+SAMPLES = 8192
+CODES = range(256)
+
+
+class ModelError(ValueError):
+    """An input that the model refuses."""
+
+
+@dataclass
+class Stage:
+    """One stage of the chain: gain, poles, an optional zero, a high-pass and a limit.
+
+    The stage filters its input linearly, then limits it to +/- limit with a tanh, so a large
+    signal clips the way a differential pair does. A limit of zero means a linear stage.
+    """
+    gain: float = 1.0
+    poles: list = field(default_factory=list)
+    zero: float = 0.0
+    coupling: float = 0.0
+    limit: float = 0.0
+
+    def check(self):
+        values = [self.gain, self.zero, self.coupling, self.limit, *self.poles]
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise ModelError(f"stage holds a value that is not a finite number: {self}")
+        if self.gain <= 0 or any(v < 0 for v in values[1:]):
+            raise ModelError(f"stage needs a positive gain and no negative time constant or limit: {self}")
+
+
+def weights(code):
+    """Signed I and Q weights of a code, out of 128."""
+    if not isinstance(code, (int, np.integer)) or not 0 <= code < 256:
+        raise ModelError(f"code {code!r} is not an integer from 0 to 255")
+    x, quadrant = code % 64, code // 64
+    large, small = 127 - 2 * x, 1 + 2 * x
+    i_weight, q_weight = (large, small) if quadrant % 2 == 0 else (small, large)
+    if quadrant in (1, 2):
+        i_weight = -i_weight
+    if quadrant in (2, 3):
+        q_weight = -q_weight
+    return i_weight, q_weight
+
+
+def triangle(time, delay=0.0):
+    """Unit triangle of the period, falling through zero at the delay, the way the I integrator does."""
+    cycle = ((time - delay) / PERIOD + 0.25) % 1.0
+    return np.where(cycle < 0.5, 1.0 - 4.0 * cycle, 4.0 * cycle - 3.0)
+
+
+def summed(time, code, amplitude, offset=0.0):
+    """Weighted sum of the I and Q triangles, with Q a quarter period late, in volts."""
+    i_weight, q_weight = weights(code)
+    i_wave = triangle(time)
+    q_wave = triangle(time, PERIOD / 4)
+    return amplitude * (i_weight * i_wave + q_weight * q_wave) / 128.0 + offset
+
+
+def respond(wave, stage):
+    """Steady-state response of one stage to one period of a periodic wave."""
+    stage.check()
+    spectrum = np.fft.rfft(wave)
+    omega = 2 * math.pi * np.fft.rfftfreq(wave.size, PERIOD / wave.size)
+    transfer = np.full(omega.shape, stage.gain, dtype=complex)
+
+    # Apply each pole, the zero and the coupling
+    for pole in stage.poles:
+        transfer /= 1 + 1j * omega * pole
+    transfer *= 1 + 1j * omega * stage.zero
+    if stage.coupling:
+        transfer *= 1j * omega * stage.coupling / (1 + 1j * omega * stage.coupling)
+    output = np.fft.irfft(spectrum * transfer, wave.size)
+
+    # Limit the large signal
+    if stage.limit:
+        output = stage.limit * np.tanh(output / stage.limit)
+    return output
+
+
+def fundamental_phase(time, wave):
+    """Phase lag in degrees of the fundamental of the squared wave.
+
+    A +/-1 square wave steps by +2 at each rising edge and by -2 at each falling edge, so its
+    fundamental is (2 / (j w T)) times the sum of exp(-j w t) over rising edges less falling edges.
+    The phase is therefore that of the mean of rising and falling edge phasors, the midpoint of the
+    two crossings.
+    """
+    # Close the period, so a crossing between the last sample and the first is seen
+    rising, falling = phase.crossings(np.append(time, PERIOD), np.append(wave, wave[0]), 0.0)
+    if len(rising) != 1 or len(falling) != 1:
+        raise ModelError(f"expected one rising and one falling crossing a period, found {len(rising)} and {len(falling)}")
+    omega = 2 * math.pi / PERIOD
+    phasor = np.exp(-1j * omega * rising[0]) - np.exp(-1j * omega * falling[0])
+    return math.degrees(-np.angle(phasor / 1j)) % 360.0
+
+
+def law(chain, amplitude=0.15, offset=0.0, codes=CODES):
+    """Phase of every code through the chain, unwrapped against the linear law."""
+    if not math.isfinite(amplitude) or amplitude <= 0 or not math.isfinite(offset):
+        raise ModelError(f"amplitude {amplitude!r} and offset {offset!r} must be finite, amplitude positive")
+    codes = list(codes)
+    time = np.arange(SAMPLES) * PERIOD / SAMPLES
+    phases = []
+    for code in codes:
+        wave = summed(time, code, amplitude, offset)
+        for stage in chain:
+            wave = respond(wave, stage)
+        phases.append(fundamental_phase(time, wave))
+    return codes, phase.unwrap(codes, phases)
+
+
+def law_error(chain, amplitude=0.15, offset=0.0, codes=CODES):
+    """Error of every code against the linear law, with one common offset removed, in degrees."""
+    codes, phases = law(chain, amplitude, offset, codes)
+    return codes, phase.errors(codes, phases)
+
+
+def chain_share(chain, front, amplitude=0.15, codes=CODES):
+    """Error at the chain's output less the error at the summing node, code by code."""
+    codes, at_output = law(list(front) + list(chain), amplitude, codes=codes)
+    _, at_node = law(front, amplitude, codes=codes)
+    difference = np.array(at_output) - np.array(at_node)
+    return codes, list(difference - difference.mean()), phase.errors(codes, at_node)
+
+
+# Stage tables from the block benches, schematic, code 32
+# Each entry is the summing node, then the converter chain, at one corner.
+TABLES = {
+    "ideal": ([], []),
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Phase law of ideal triangles through a chain of stages.")
+    parser.add_argument("--pole", type=float, action="append", default=[], help="a pole in ps, one per option")
+    parser.add_argument("--zero", type=float, default=0.0, help="a zero in ps")
+    parser.add_argument("--coupling", type=float, default=0.0, help="a coupling time constant in ns")
+    parser.add_argument("--offset", type=float, default=0.0, help="an input offset in mV")
+    parser.add_argument("--amplitude", type=float, default=150.0, help="peak of a single triangle in mV")
+    arguments = parser.parse_args()
+    stage = Stage(poles=[p * 1e-12 for p in arguments.pole], zero=arguments.zero * 1e-12,
+                  coupling=arguments.coupling * 1e-9)
+    print("model: running 256 codes", flush=True)
+    codes, errors = law_error([stage], arguments.amplitude * 1e-3, arguments.offset * 1e-3)
+    worst = int(np.argmax(np.abs(errors)))
+    print(f"error_max_deg = {abs(errors[worst]):.4g}")
+    print(f"worst_code = {codes[worst]}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as error:
+        print(f"model: refused: {error}", file=sys.stderr)
+        sys.exit(1)
