@@ -2,85 +2,125 @@
 
 .subckt tauquad_converter IN_P IN_N IB OUT VDD VSS
 
-* bias diode, 50 uA from IB
-XMBIAS IB IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* Bias diode, 50 uA from IB
+XMBIAS IB IB VSS VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 
-* first stage
-* tail 9 units, 450 uA, wide enough to stay in saturation on the 0.15 V left at ss_cold
-XMTAIL1 tail_first IB VSS VSS sg13_lv_nmos w=36u l=0.5u ng=9 ad=5.8p as=5.8p pd=42.9u ps=42.9u
-* pair at about 19 uA/um, the density the input level allows at ss_cold
-XMIN1P first_n IN_P tail_first VSS sg13_lv_nmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-XMIN1N first_p IN_N tail_first VSS sg13_lv_nmos w=12u l=0.13u ng=6 ad=1.74p as=2.32p pd=13.7u ps=18.3u
-* loads 1.2 kohm, 0.27 V drop keeps the second tail in saturation
-XRLOAD1P VDD first_p VSS rppd w=2u l=9u b=0
-XRLOAD1N VDD first_n VSS rppd w=2u l=9u b=0
-* Cross the Miller capacitance of the pair with 9 fF, so the summing node sees less load.
-XCNEUT1P IN_P first_p cap_cmim w=2.4u l=2.4u
-XCNEUT1N IN_N first_n cap_cmim w=2.4u l=2.4u
+* Input level
+* Mirror IB into a PMOS diode, then feed a replica of one amplifier input device at the pair's
+* density above an rppd that drops the tail target. Every stage takes its input level from it, so
+* each tail keeps its margin whatever the stage before it drops.
+XMLEVELSINK level_gate IB VSS VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ 50 uA
+XMLEVELDIODE level_gate level_gate VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=2.1p pd=11.8u ps=13.2u
+XMLEVELFEED level level_gate VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=2.1p pd=11.8u ps=13.2u $ 50 uA
+XMLEVELINPUT level level level_tail VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u $ pair density, 20 uA/um
+* Size the drop for the ss_hot tail, whose saturation voltage is the highest. The feed runs short of
+* headroom at the slow corners, so the drop is set by measurement, 50 mV tail margin at ss_hot.
+XRLEVELTAIL level_tail VSS VSS rppd w=1u l=43u b=0 $ about 12 kohm
+XCLEVEL level VSS cap_cmim w=26u l=26u $ 1 pF
 
-* second stage
-* tail 12 units, 600 uA, for a faster second stage at about the same gain
-XMTAIL2 tail_second IB VSS VSS sg13_lv_nmos w=48u l=0.5u ng=12 ad=6.96p as=8.12p pd=51.5u ps=60.1u
-XMIN2P second_n first_p tail_second VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.32p as=2.9p pd=18.3u ps=22.9u
-XMIN2N second_p first_n tail_second VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=2.32p as=2.9p pd=18.3u ps=22.9u
-* loads 1.56 kohm, 0.47 V drop, on the quiet rail so the inverter inputs follow their own supply
-XRLOAD2P quiet second_p VSS rppd w=2u l=12u b=0
-XRLOAD2N quiet second_n VSS rppd w=2u l=12u b=0
-* Cross the Miller capacitance of the second pair with 15 fF, so the first stage settles faster.
-XCNEUT2P first_p second_p cap_cmim w=3u l=3u
-XCNEUT2N first_n second_n cap_cmim w=3u l=3u
+* Input coupling
+* Couple the summing node through 0.6 pF into 20 kohm, a 12 ns time constant, so the coupling
+* bends the law by less than 0.2 deg and removes the mixers' offset before the gain.
+XCINP IN_P input_p cap_cmim w=20u l=20u
+XCINN IN_N input_n cap_cmim w=20u l=20u
+XRINP level input_p VSS rppd w=0.5u l=39u b=0 $ 20 kohm
+XRINN level input_n VSS rppd w=0.5u l=39u b=0
 
-* coupling capacitors, 95 fF against about 50 fF of inverter input
-* Keep the coupling small, because the inverter bias must follow the DC content of the sum within a few nanoseconds of a code change. With 300 fF it took 15 ns.
-XCCOUPLEP second_p coupled_p cap_cmim w=8u l=8u $ 95 fF
-XCCOUPLEN second_n coupled_n cap_cmim w=8u l=8u
+* First stage
+* Use 1 um tails. At 0.5 um the third tail turned 15 mV of common-mode ripple on its inputs into
+* 6.7 mV at its outputs, and the converter alone moved its edges 4.3 ps under the supply sine,
+* against 3.4 ps at 1 um.
+XMTAIL1 tail_first IB VSS VSS sg13_lv_nmos w=128u l=1u ng=16 ad=20.4p as=23.2p pd=145u ps=163u $ 16 units, 800 uA
+XMIN1P first_n input_p tail_first VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u $ gm/Id 11 at ss_cold, 9.5 at ss_hot
+XMIN1N first_p input_n tail_first VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u
+XRLOAD1P VDD first_p VSS rppd w=2u l=6.2u b=0 $ about 825 ohm, 0.32 V drop, gain 2.9
+XRLOAD1N VDD first_n VSS rppd w=2u l=6.2u b=0
+* Cross the Miller capacitance of the pair, so the summing node sees less load.
+XCNEUT1P input_p first_p cap_cmim w=3.3u l=3.3u
+XCNEUT1N input_n first_n cap_cmim w=3.3u l=3.3u
 
-* self-biased inverters
-XMSELFNP sense_n coupled_p VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.45p as=2.17p pd=11.2u ps=16.7u $ about 50 fF of input against the 95 fF coupling; half size decided no faster
-XMSELFPP sense_n coupled_p quiet quiet sg13_lv_pmos w=15u l=0.13u ng=6 ad=2.17p as=2.9p pd=16.7u ps=22.3u $ 1.5 x the NMOS, threshold near mid-rail
-XMSELFNN sense_p coupled_n VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.45p as=2.17p pd=11.2u ps=16.7u
-XMSELFPN sense_p coupled_n quiet quiet sg13_lv_pmos w=15u l=0.13u ng=6 ad=2.17p as=2.9p pd=16.7u ps=22.3u
-* Keep the feedback resistors at 100 kohm so that they do not load the second stage. The input bias then settles in about 4 ns.
-XRFEEDP sense_n coupled_p VSS rppd w=0.5u l=195u b=0 $ 100 kohm
-XRFEEDN sense_p coupled_n VSS rppd w=0.5u l=195u b=0
+* Second stage coupling
+* Couple each stage through 10 ns, so its input level comes from the replica and its tail keeps its margin.
+XCLINKP first_p link_p cap_cmim w=16u l=16u $ 0.4 pF against about 40 fF
+XCLINKN first_n link_n cap_cmim w=16u l=16u
+XRLINKP level link_p VSS rppd w=0.5u l=49u b=0 $ 25 kohm, 10 ns
+XRLINKN level link_n VSS rppd w=0.5u l=49u b=0
 
-* cross-coupled pair
-* Size it at one twentieth of the inverters. The inverters take over 100 ps to decide, and with a
-* stronger pair the decision waits until after the next corner of the summed triangles, which bends
-* the phase law late in each quadrant. At one fifth the converter delay spread by 26 ps over a
-* quadrant at tt. With this pair and the smaller buffers it spreads by 19 ps.
+* Second stage
+XMTAIL2 tail_second IB VSS VSS sg13_lv_nmos w=128u l=1u ng=16 ad=20.4p as=23.2p pd=145u ps=163u $ 16 units, 800 uA
+XMIN2P second_n link_p tail_second VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u
+XMIN2N second_p link_n tail_second VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u
+XRLOAD2P VDD second_p VSS rppd w=2u l=6.2u b=0 $ about 825 ohm, on VDD because the third tail rejects the ripple
+XRLOAD2N VDD second_n VSS rppd w=2u l=6.2u b=0
+XCNEUT2P link_p second_p cap_cmim w=3.3u l=3.3u
+XCNEUT2N link_n second_n cap_cmim w=3.3u l=3.3u
+
+* Third stage coupling
+XCLINK3P second_p link3_p cap_cmim w=16u l=16u $ 0.4 pF
+XCLINK3N second_n link3_n cap_cmim w=16u l=16u
+XRLINK3P level link3_p VSS rppd w=0.5u l=49u b=0 $ 25 kohm, 10 ns
+XRLINK3N level link3_n VSS rppd w=0.5u l=49u b=0
+
+* Third stage
+* Run the third stage at 600 uA, because the power row leaves no more. At 800 uA the lag spread
+* over codes 16 to 48 was 0.8 ps shorter at ss_hot.
+XMTAIL3 tail_third IB VSS VSS sg13_lv_nmos w=96u l=1u ng=12 ad=15.3p as=17.4p pd=108u ps=123u $ 12 units, 600 uA
+XMIN3P third_n link3_p tail_third VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u
+XMIN3N third_p link3_n tail_third VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u
+XRLOAD3P quiet third_p VSS rppd w=2u l=7.2u b=0 $ about 960 ohm, on the quiet rail with the inverters
+XRLOAD3N quiet third_n VSS rppd w=2u l=7.2u b=0
+XCNEUT3P link3_p third_p cap_cmim w=3.3u l=3.3u
+XCNEUT3N link3_n third_n cap_cmim w=3.3u l=3.3u
+
+* Inverter coupling
+* Keep the inverter bias fast, 140 fF into 21 kohm over an inverter gain of about 6, so it settles
+* within 2 ns of a code change. The third stage limits, so the high-pass sees a symmetric wave.
+XCCOUPLEP third_p coupled_p cap_cmim w=9.6u l=9.6u $ 0.14 pF
+XCCOUPLEN third_n coupled_n cap_cmim w=9.6u l=9.6u
+
+* Self-biased inverters
+XMSELFNP sense_n coupled_p VSS VSS sg13_lv_nmos w=7u l=0.13u ng=3 ad=1.0p as=1.5p pd=8.2u ps=12.2u $ 0.7 of the first cut, for power at tt
+XMSELFPP sense_n coupled_p quiet quiet sg13_lv_pmos w=10.5u l=0.13u ng=4 ad=1.5p as=2.0p pd=12.2u ps=16.5u $ 1.5 x the NMOS, threshold near mid-rail
+XMSELFNN sense_p coupled_n VSS VSS sg13_lv_nmos w=7u l=0.13u ng=3 ad=1.0p as=1.5p pd=8.2u ps=12.2u
+XMSELFPN sense_p coupled_n quiet quiet sg13_lv_pmos w=10.5u l=0.13u ng=4 ad=1.5p as=2.0p pd=12.2u ps=16.5u
+XRFEEDP sense_n coupled_p VSS rppd w=0.5u l=41u b=0 $ 21 kohm
+XRFEEDN sense_p coupled_n VSS rppd w=0.5u l=41u b=0
+
+* Cross-coupled pair
+* Keep it weak, because at one quarter of the inverters its hysteresis added 50 ps to the decision
+* at ss_cold (190 against 141 ps in the converter chain bench).
 XMCROSSNP sense_n sense_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMCROSSPP sense_n sense_p quiet quiet sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.26p as=0.26p pd=2.18u ps=2.18u
 XMCROSSNN sense_p sense_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMCROSSPN sense_p sense_n quiet quiet sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.26p as=0.26p pd=2.18u ps=2.18u
 
-* buffers
-* Keep them at 0.4 of the inverters, so the sense nodes carry little load and swing sooner.
+* Buffers
 XMBUFNP drive_p sense_n VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
 XMBUFPP drive_p sense_n quiet quiet sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.16p as=1.16p pd=9.16u ps=9.16u
 XMBUFNN drive_n sense_p VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
 XMBUFPN drive_n sense_p quiet quiet sg13_lv_pmos w=6u l=0.13u ng=3 ad=1.16p as=1.16p pd=9.16u ps=9.16u
 
-* output driver, inv_16 size
+* Output driver, inv_16 size
 XMDRIVEN OUT drive_n VSS VSS sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=1.72p as=1.93p pd=16.5u ps=18.5u
 XMDRIVEP OUT drive_n quiet quiet sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=2.6p as=2.92p pd=22.6u ps=25.4u
 
-* dummy driver
+* Dummy driver
 XMDUMMYN dummy drive_p VSS VSS sg13_lv_nmos w=11.84u l=0.13u ng=16 ad=1.72p as=1.93p pd=16.5u ps=18.5u
 XMDUMMYP dummy drive_p quiet quiet sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=2.6p as=2.92p pd=22.6u ps=25.4u
 
-* dummy load, gates of four buf_16 inputs and 20 fF of wire
+* Dummy load, gates of four buf_16 inputs and 20 fF of wire
 XMLOADN VSS dummy VSS VSS sg13_lv_nmos w=17.76u l=0.13u ng=8 ad=2.58p as=3.22p pd=20.1u ps=25.1u
 XMLOADP quiet dummy quiet quiet sg13_lv_pmos w=26.88u l=0.13u ng=12 ad=3.9p as=4.55p pd=30.4u ps=35.4u
 XCLOADWIRE dummy VSS cap_cmim w=3.6u l=3.6u
 
-* decoupling
+* Decoupling
 XCDECAP VDD VSS cap_cmim w=40u l=40u $ 2.4 pF local charge for the first stage's loads on VDD
 
-* quiet rail
-* Filter the second stage and the CMOS part through 60 ohm into 95 pF, so about a quarter of a 100 MHz supply ripple reaches them.
-XRQUIET VDD quiet VSS rsil w=2u l=16u b=0
-* The filter capacitor also holds the bounce of each 0.1 pC driver edge near 1 mV.
-XCQUIET quiet VSS cap_cmim w=250u l=250u
+* Quiet rail
+* Filter the third stage and the CMOS part through 40 ohm into 300 pF, a 13 MHz corner, because the
+* buffers and driver take about 150 ps at the slow corners. The rail takes about 40 ns to settle
+* after start-up, with a 12 ns time constant.
+XRQUIET VDD quiet VSS rsil w=2u l=10.7u b=0 $ 40 ohm
+XCQUIET quiet VSS cap_cmim w=450u l=450u $ 300 pF
 
 .ends tauquad_converter

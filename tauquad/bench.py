@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 1e9
 PERIOD_NS = 1.0
 CORNER_VDD = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+INTEGRATE = getattr(np, "trapezoid", None) or np.trapz
 
 
 class BenchError(RuntimeError):
@@ -77,6 +78,10 @@ def code_phases(bench, columns, periods):
 
 # Stepped bench
 STEPS_MONOTONIC = [0, 16, 32, 48, 62, 63, 64, 65, 80]
+SUMMING = ("v(xdut.sum_p)", "v(xdut.sum_n)")
+INVERTER_IN = ("v(xdut.xconverter.coupled_p)", "v(xdut.xconverter.coupled_n)")
+INVERTER_OUT = ("v(xdut.xconverter.sense_p)", "v(xdut.xconverter.sense_n)")
+STEPS_SAVED = ["v(out)", *SUMMING, *INVERTER_IN, *INVERTER_OUT]
 
 
 def steps_deck(folder):
@@ -106,9 +111,9 @@ def steps_deck(folder):
              "set xtrtol=7",
              "set wr_singlescale",
              "set wr_vecnames",
-             "save v(out)",
+             f"save {' '.join(STEPS_SAVED)}",
              f"tran 2p {stop:g}n 0 5p",
-             "wrdata steps.txt v(out)",
+             f"wrdata steps.txt {' '.join(STEPS_SAVED)}",
              ".endc",
              ".end"]
     deck = folder / "steps.sp"
@@ -134,11 +139,74 @@ def run_ngspice(deck, folder):
     say(f"ngspice finished in {time.time() - started:.0f} s")
 
 
+def differential(columns, pair):
+    return columns[pair[0]] - columns[pair[1]]
+
+
+def summing_phases(columns, periods):
+    """Phase of the squared summing-node difference in each code slot, on the same windows as OUT."""
+    difference = differential(columns, SUMMING)
+    phases = []
+    for slot in stimulus.slots_of("steps"):
+        window = phase.measure(columns["time"], difference, 0.0, slot.window_ns * 1e-9, periods, FREQUENCY,
+                               stimulus.REFERENCE_NS * 1e-9)
+        phases.append(window.phase_deg)
+    return phases
+
+
+def crossing_slope(time, wave, at, half_width=5e-12):
+    """Magnitude of the slope of a waveform at given times, in mV/ps."""
+    rise = np.interp(np.asarray(at) + half_width, time, wave) - np.interp(np.asarray(at) - half_width, time, wave)
+    return np.abs(rise) / (2 * half_width) * 1e-9
+
+
+def decision(columns, slot, periods):
+    """Slope at the inverter inputs and the delay to the inverter outputs over one slot's window."""
+    time = columns["time"]
+    start, stop = slot.window_ns * 1e-9, (slot.window_ns + periods + 1) * 1e-9
+    inputs = differential(columns, INVERTER_IN)
+    outputs = differential(columns, INVERTER_OUT)
+    slopes, delays = [], []
+    for direction in (0, 1):
+        at_input = phase.crossings(time, inputs, 0.0)[direction]
+        at_output = phase.crossings(time, outputs, 0.0)[direction]
+        at_input = at_input[(at_input >= start) & (at_input < stop)]
+        if at_input.size < periods:
+            raise BenchError(f"the inverter inputs cross {at_input.size} times in the window at code {slot.code}")
+        slopes.extend(crossing_slope(time, inputs, at_input))
+        for t in at_input:
+            later = at_output[at_output >= t]
+            if not later.size or later[0] - t > 0.5 * PERIOD_NS * 1e-9:
+                raise BenchError(f"the inverter outputs miss a crossing at code {slot.code}")
+            delays.append(later[0] - t)
+    return min(slopes), 1e12 * max(delays)
+
+
+def bias_settle(columns, slot, tolerance=2e-3):
+    """Time from a code's registration until each inverter input's period mean stays within tolerance."""
+    time = columns["time"]
+    start = slot.registered_ns * 1e-9
+    edges = start + PERIOD_NS * 1e-9 * np.arange(int((slot.end_ns - slot.registered_ns) / PERIOD_NS) + 1)
+    settled = 0.0
+    for name in INVERTER_IN:
+        means = []
+        for a, b in zip(edges[:-1], edges[1:]):
+            inside = (time >= a) & (time < b)
+            means.append(INTEGRATE(columns[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        if len(means) < 4:
+            raise BenchError(f"the slot at code {slot.code} is too short to judge the inverter bias")
+        final = np.mean(means[-2:])
+        late = [index for index, value in enumerate(means) if abs(value - final) > tolerance]
+        if late:
+            settled = max(settled, (late[-1] + 1) * PERIOD_NS)
+    return settled
+
+
 def steps():
     folder = run_folder()
     deck = steps_deck(folder)
     run_ngspice(deck, folder)
-    columns = read_columns(folder / "steps.txt", ["v(out)"])
+    columns = read_columns(folder / "steps.txt", STEPS_SAVED)
     results = code_phases("steps", columns, periods=2)
 
     # Unwrap the phases in schedule order against the linear law
@@ -161,6 +229,22 @@ def steps():
     figure("repeat_gap_deg", abs(repeat_gap))
     figure("step_3_4_deg", measured[4] - measured[3])
     figure("drift_max_deg", max(abs(window.drift_deg) for _, window in results))
+
+    # Split the error between the summing node and the chain after it
+    at_node = phase.unwrap(codes, summing_phases(columns, periods=2))
+    node_errors = phase.errors(codes[:-1], at_node[:-1])
+    chain_errors = [a - b for a, b in zip(error_values, node_errors)]
+    chain_errors = [e - float(np.mean(chain_errors)) for e in chain_errors]
+    for code, node_error, chain_error in zip(codes[:-1], node_errors, chain_errors):
+        say(f"code {code:3d}: summing node error {node_error:+7.3f} deg, chain error {chain_error:+7.3f} deg")
+    figure("sum_error_max_deg", phase.largest_error(node_errors))
+    figure("chain_error_max_deg", phase.largest_error(chain_errors))
+
+    # Take the decision at the inverters
+    slopes, delays = zip(*(decision(columns, slot, periods=2) for slot in stimulus.slots_of("steps")))
+    figure("inverter_slope_mv_per_ps", min(slopes))
+    figure("inverter_delay_ps", max(delays))
+    figure("inverter_bias_settle_ns", max(bias_settle(columns, slot) for slot in stimulus.slots_of("steps")[1:]))
 
 
 # Deck benches with a post script

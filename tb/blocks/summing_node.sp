@@ -1,5 +1,4 @@
 Summing node and converter front end
-* Run with python3 -m tauquad.blocks tb/blocks/summing_node.sp tt ss_hot
 .include $ROOT/cells/tauquad_bias.spice
 .include $ROOT/cells/tauquad_mixers.spice
 .include $ROOT/cells/tauquad_converter.spice
@@ -55,6 +54,8 @@ xmixers in_i_p in_i_n in_q_p in_q_n
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_i4 seg_i5 seg_i6 seg_i7 seg_i8 seg_i9 seg_i10 seg_i11 seg_i12 seg_i13 seg_i14 seg_i15 seg_i16 seg_i17
 + seg_q0 seg_q1 seg_q2 seg_q3 seg_q4 seg_q5 seg_q6 seg_q7 seg_q8 seg_q9 seg_q10 seg_q11 seg_q12 seg_q13 seg_q14 seg_q15 seg_q16 seg_q17
 + vbu sum_p sum_n vdd 0 tauquad_mixers
+xload_p vdd sum_p 0 rppd w=2u l=1.96u
+xload_n vdd sum_n 0 rppd w=2u l=1.96u
 xconverter sum_p sum_n ib_converter out vdd 0 tauquad_converter
 xload0 load0 out vdd 0 sg13g2_buf_16
 xload1 load1 out vdd 0 sg13g2_buf_16
@@ -64,45 +65,41 @@ cwire out 0 20f
 cwire_sum_p sum_p 0 5f
 cwire_sum_n sum_n 0 5f
 
-* Drive the I inputs differentially about VCM_REF, Q held at VCM_REF
-vin_i_p in_i_p vcm_ref dc 0 ac 0.5
-vin_i_n in_i_n vcm_ref dc 0 ac -0.5
-vin_q_p in_q_p vcm_ref dc 0
-vin_q_n in_q_n vcm_ref dc 0
+* Drive the I inputs differentially about VCM_REF from 200 ohm, Q held at VCM_REF
+vin_i_p source_i_p vcm_ref dc 0 ac 0.5
+vin_i_n source_i_n vcm_ref dc 0 ac -0.5
+rin_i_p source_i_p in_i_p 200
+rin_i_n source_i_n in_i_n 200
+rin_q_p vcm_ref in_q_p 200
+rin_q_n vcm_ref in_q_n 200
 
 .control
 set num_threads=1
-echo "summing node: operating point"
+echo "summing_node: operating point"
 op
-print v(sum_p) v(xmixers.array_p) v(xconverter.first_p) v(xconverter.second_p)
-echo "summing node: ac sweep"
+let load_drop = v(vdd) - v(sum_p)
+echo "sum_load_drop_v = $&load_drop"
+echo "summing_node: ac sweep"
 ac dec 40 1e7 2e10
 
-* Take the group delay at 200 MHz, where a ramp's lag equals it
-let summing = v(sum_p) - v(sum_n)
-let first = v(xconverter.first_p) - v(xconverter.first_n)
-let second = v(xconverter.second_p) - v(xconverter.second_n)
-let lag_summing = -deriv(cph(summing)) / (2 * pi)
-let lag_first = -deriv(cph(first)) / (2 * pi)
-meas ac summing_lag find lag_summing at=2e8
-meas ac front_end_lag find lag_first at=2e8
-let summing_lag_ps = summing_lag * 1e12
-let front_end_lag_ps = front_end_lag * 1e12
-print summing_lag_ps front_end_lag_ps
-meas ac summing_lag_1g find lag_summing at=1e9
-meas ac front_end_lag_1g find lag_first at=1e9
-meas ac gain_first find vm(first) at=2e8
-meas ac gain_summing find vm(summing) at=2e8
-
-* Take the phase delay at 30 MHz as well, because the latch after the second stage sits balanced
-* in the operating point and rings near 200 MHz in this analysis, which bends the group delay there.
+* Take the phase delay at 30 MHz from the mixer pins, where a ramp's lag equals it
+let pins = v(in_i_p) - v(in_i_n)
+let summing = (v(sum_p) - v(sum_n)) / pins
+let first = (v(xconverter.first_p) - v(xconverter.first_n)) / pins
+let second = (v(xconverter.second_p) - v(xconverter.second_n)) / pins
 meas ac summing_phase find vp(summing) at=3e7
 meas ac first_phase find vp(first) at=3e7
 meas ac second_phase find vp(second) at=3e7
-meas ac gain_second find vm(second) at=3e7
-let summing_slow_ps = -summing_phase / (2 * pi * 3e7) * 1e12
-let first_slow_ps = -first_phase / (2 * pi * 3e7) * 1e12
-let second_slow_ps = -second_phase / (2 * pi * 3e7) * 1e12
-print summing_slow_ps first_slow_ps second_slow_ps
+meas ac summing_gain find vm(summing) at=3e7
+meas ac first_gain find vm(first) at=3e7
+let summing_lag = -summing_phase / (2 * pi * 3e7) * 1e12
+let first_lag = -first_phase / (2 * pi * 3e7) * 1e12
+let second_lag = -second_phase / (2 * pi * 3e7) * 1e12
+let first_stage_gain = first_gain / summing_gain
+echo "summing_lag_ps = $&summing_lag"
+echo "first_stage_lag_ps = $&first_lag"
+echo "second_stage_lag_ps = $&second_lag"
+echo "mixer_gain = $&summing_gain"
+echo "first_stage_gain = $&first_stage_gain"
 .endc
 .end
