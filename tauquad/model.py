@@ -134,10 +134,16 @@ def chain_share(chain, front, amplitude=0.15, codes=CODES):
     return codes, list(difference - difference.mean()), phase.errors(codes, at_node)
 
 
-# Stage tables from the block benches, schematic, code 32
-# Each entry is the summing node, then the converter chain, at one corner.
+# Stage tables from the converter chain bench, schematic, code 32
+# Each stage's gain is the ratio of slopes at its crossing and its pole is the lag it adds. The
+# inverter pole is a stand-in fitted to its 100 ps decision, since the inverter is not linear.
 TABLES = {
-    "ideal": ([], []),
+    "ss_hot": dict(amplitude=0.120, front=[Stage(poles=[50e-12])], chain=[
+        Stage(gain=2.55, poles=[34e-12], limit=0.36),
+        Stage(gain=2.44, poles=[37e-12], limit=0.31),
+        Stage(gain=1.89, poles=[31e-12], limit=0.58),
+        Stage(gain=0.87, coupling=0.8e-9),
+        Stage(gain=8.0, poles=[60e-12], limit=0.5)]),
 }
 
 
@@ -148,7 +154,17 @@ def main():
     parser.add_argument("--coupling", type=float, default=0.0, help="a coupling time constant in ns")
     parser.add_argument("--offset", type=float, default=0.0, help="an input offset in mV")
     parser.add_argument("--amplitude", type=float, default=150.0, help="peak of a single triangle in mV")
+    parser.add_argument("--corner", choices=sorted(TABLES), help="run the stage table of a corner instead")
     arguments = parser.parse_args()
+    if arguments.corner:
+        table = TABLES[arguments.corner]
+        print(f"model: running 256 codes through the {arguments.corner} stage table", flush=True)
+        codes, share, node = chain_share(table["chain"], table["front"], table["amplitude"])
+        worst = int(np.argmax(np.abs(share)))
+        print(f"chain_error_max_deg = {abs(share[worst]):.4g}")
+        print(f"worst_code = {codes[worst]}")
+        print(f"sum_error_max_deg = {max(abs(e) for e in node):.4g}")
+        return
     stage = Stage(poles=[p * 1e-12 for p in arguments.pole], zero=arguments.zero * 1e-12,
                   coupling=arguments.coupling * 1e-9)
     print("model: running 256 codes", flush=True)

@@ -89,3 +89,11 @@ def test_offset_beyond_the_signal_is_refused():
 def test_garbled_amplitude_is_refused():
     with pytest.raises(model.ModelError, match="amplitude"):
         model.law([], math.nan, codes=[0])
+
+
+def test_stage_table_gives_a_bounded_share():
+    # Run the ss_hot table on every fourth code, so the test stays short
+    table = model.TABLES["ss_hot"]
+    _, share, node = model.chain_share(table["chain"], table["front"], table["amplitude"], codes=range(0, 256, 4))
+    assert 0.5 < max(abs(e) for e in share) < 4.0
+    assert max(abs(e) for e in node) < 2.0

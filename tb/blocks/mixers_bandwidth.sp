@@ -7,19 +7,19 @@ VSUPPLY SUPPLY 0 {vdd}
 RSUPPLY SUPPLY VDD 0.2
 
 * Unit source replica
-* Stand in for the bias block with one weight-8 unit source in diode connection.
-IVBU VDD VBU 48u
+* Stand in for the bias block with one weight-8 unit source in diode connection, 8 uA a unit.
+IVBU VDD VBU 64u
 RVBU_SHUNT VDD VBU 1meg
-XVBU_REPLICA VBU VBU 0 0 sg13_lv_nmos w=48u l=2u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
+XVBU_REPLICA VBU VBU 0 0 sg13_lv_nmos w=128u l=2u ng=8 ad=15.6p as=17.3p pd=150u ps=166u
 CVBU_DECOUPLE VBU 0 2p
 
 * Half-slice replica
 * Stand in for the bias block with one weight-8 input device at half the slice
 * current, above an rppd that drops the tail target.
-ICM VDD VCM_REF 24u
+ICM VDD VCM_REF 32u
 RCM_SHUNT VDD VCM_REF 1meg
-XCM_REPLICA VCM_REF VCM_REF CM_TAIL 0 sg13_lv_nmos w=1.6u l=0.3u ng=8 ad=0.304p as=0.364p pd=4.64u ps=5.64u
-XCM_DROP CM_TAIL 0 0 rppd w=0.5u l=17u
+XCM_REPLICA VCM_REF VCM_REF CM_TAIL 0 sg13_lv_nmos w=2.88u l=0.3u ng=8 ad=0.55p as=0.65p pd=7.4u ps=8.6u
+XCM_DROP CM_TAIL 0 0 rppd w=0.5u l=12.8u
 CCM_DECOUPLE VCM_REF 0 10p
 
 * Differential drive
@@ -112,8 +112,12 @@ VSEG_Q17 SOURCE_Q17 0 0
 RSEG_Q17 SOURCE_Q17 SEG_Q17 200
 
 * Converter input stand-in
-CCONVERTER_P SUM_P 0 25f
-CCONVERTER_N SUM_N 0 25f
+CCONVERTER_P SUM_P 0 40f
+CCONVERTER_N SUM_N 0 40f
+
+* Summing loads, as in the top level
+XLOAD_P VDD SUM_P 0 rppd w=2u l=1.96u
+XLOAD_N VDD SUM_N 0 rppd w=2u l=1.96u
 
 * Mixers
 XMIXERS IN_I_P IN_I_N IN_Q_P IN_Q_N
