@@ -9,13 +9,13 @@ XMBIAS IB IB VSS VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=1
 * Mirror IB into a PMOS diode, then feed a replica of one amplifier input device at the pair's
 * density above an rppd that drops the tail target. Every stage takes its input level from it, so
 * each tail keeps its margin whatever the stage before it drops.
-XMLEVELSINK level_gate IB VSS VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u $ 50 uA
-XMLEVELDIODE level_gate level_gate VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=2.1p pd=11.8u ps=13.2u
-XMLEVELFEED level level_gate VDD VDD sg13_lv_pmos w=10u l=1u ng=2 ad=1.9p as=2.1p pd=11.8u ps=13.2u $ 50 uA
-XMLEVELINPUT level level level_tail VSS sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.7u ps=5.7u $ pair density, 20 uA/um
+XMLEVELSINK level_gate IB VSS VSS sg13_lv_nmos w=3.2u l=1u ng=1 ad=1.09p as=1.09p pd=7.1u ps=7.1u $ 20 uA
+XMLEVELDIODE level_gate level_gate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+XMLEVELFEED level level_gate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ 20 uA
+XMLEVELINPUT level level level_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ first pair's density, 20 uA/um
 * Size the drop for the ss_hot tail, whose saturation voltage is the highest. The feed runs short of
 * headroom at the slow corners, so the drop is set by measurement, 50 mV tail margin at ss_hot.
-XRLEVELTAIL level_tail VSS VSS rppd w=1u l=43u b=0 $ about 12 kohm
+XRLEVELTAIL level_tail VSS VSS rppd w=0.5u l=57u b=0 $ about 29 kohm
 XCLEVEL level VSS cap_cmim w=26u l=26u $ 1 pF
 
 * Input coupling
@@ -47,7 +47,7 @@ XRLINKP level link_p VSS rppd w=0.5u l=49u b=0 $ 25 kohm, 10 ns
 XRLINKN level link_n VSS rppd w=0.5u l=49u b=0
 
 * Second stage
-XMTAIL2 tail_second IB VSS VSS sg13_lv_nmos w=128u l=1u ng=16 ad=20.4p as=23.2p pd=145u ps=163u $ 16 units, 800 uA
+XMTAIL2 tail_second IB VSS VSS sg13_lv_nmos w=112u l=1u ng=14 ad=17.9p as=20.3p pd=127u ps=143u $ 14 units, 700 uA, for the power row
 XMIN2P second_n link_p tail_second VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u
 XMIN2N second_p link_n tail_second VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u
 XRLOAD2P VDD second_p VSS rppd w=2u l=6.2u b=0 $ about 825 ohm, on VDD because the third tail rejects the ripple
