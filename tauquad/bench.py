@@ -182,24 +182,41 @@ def decision(columns, slot, periods):
     return min(slopes), 1e12 * max(delays)
 
 
-def bias_settle(columns, slot, tolerance=2e-3):
-    """Time from a code's registration until each inverter input's period mean stays within tolerance."""
+def period_means(columns, name_or_pair, slot):
+    """Mean of a node, or of a pair's common mode, over each whole period after a code registers."""
     time = columns["time"]
+    if isinstance(name_or_pair, tuple):
+        wave = 0.5 * (columns[name_or_pair[0]] + columns[name_or_pair[1]])
+    else:
+        wave = columns[name_or_pair]
     start = slot.registered_ns * 1e-9
     edges = start + PERIOD_NS * 1e-9 * np.arange(int((slot.end_ns - slot.registered_ns) / PERIOD_NS) + 1)
-    settled = 0.0
-    for name in INVERTER_IN:
-        means = []
-        for a, b in zip(edges[:-1], edges[1:]):
-            inside = (time >= a) & (time < b)
-            means.append(INTEGRATE(columns[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-        if len(means) < 4:
-            raise BenchError(f"the slot at code {slot.code} is too short to judge the inverter bias")
-        final = np.mean(means[-2:])
-        late = [index for index, value in enumerate(means) if abs(value - final) > tolerance]
-        if late:
-            settled = max(settled, (late[-1] + 1) * PERIOD_NS)
-    return settled
+    means = []
+    for a, b in zip(edges[:-1], edges[1:]):
+        inside = (time >= a) & (time < b)
+        means.append(INTEGRATE(wave[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+    if len(means) < 4:
+        raise BenchError(f"the slot at code {slot.code} is too short to judge the inverter bias")
+    return np.array(means)
+
+
+def bias_settle(columns, slot, tolerance=2e-3):
+    """Time from a code's registration until the inverters' common input level stays within tolerance.
+
+    The self-biased inverters set the common level of their inputs. The difference of the two
+    period means is the duty content that the 10 ns stage couplings pass on, which moves rising
+    and falling edges in opposite directions, so it is reported apart.
+    """
+    means = period_means(columns, INVERTER_IN, slot)
+    final = np.mean(means[-2:])
+    late = np.nonzero(np.abs(means - final) > tolerance)[0]
+    return float((late[-1] + 1) * PERIOD_NS) if late.size else 0.0
+
+
+def offset_wander(columns, slot):
+    """Spread of the period means of the inverter input difference after the first period, in mV."""
+    difference = period_means(columns, INVERTER_IN[0], slot) - period_means(columns, INVERTER_IN[1], slot)
+    return 1e3 * float(difference[1:].max() - difference[1:].min())
 
 
 def steps():
@@ -244,7 +261,9 @@ def steps():
     slopes, delays = zip(*(decision(columns, slot, periods=2) for slot in stimulus.slots_of("steps")))
     figure("inverter_slope_mv_per_ps", min(slopes))
     figure("inverter_delay_ps", max(delays))
-    figure("inverter_bias_settle_ns", max(bias_settle(columns, slot) for slot in stimulus.slots_of("steps")[1:]))
+    changes = stimulus.slots_of("steps")[1:]
+    figure("inverter_bias_settle_ns", max(bias_settle(columns, slot) for slot in changes))
+    figure("inverter_offset_wander_mv", max(offset_wander(columns, slot) for slot in changes))
 
 
 # Deck benches with a post script
