@@ -139,9 +139,9 @@ def chain_share(chain, front, amplitude=0.15, codes=CODES):
 # inverter pole is a stand-in fitted to its 100 ps decision, since the inverter is not linear.
 TABLES = {
     "ss_hot": dict(amplitude=0.120, front=[Stage(poles=[50e-12])], chain=[
-        Stage(gain=2.55, poles=[34e-12], limit=0.36),
-        Stage(gain=2.44, poles=[37e-12], limit=0.31),
-        Stage(gain=1.89, poles=[31e-12], limit=0.58),
+        Stage(gain=2.54, poles=[34e-12], limit=0.36),
+        Stage(gain=2.28, poles=[38e-12], limit=0.26),
+        Stage(gain=1.90, poles=[32e-12], limit=0.58),
         Stage(gain=0.87, coupling=0.8e-9),
         Stage(gain=8.0, poles=[60e-12], limit=0.5)]),
 }
