@@ -138,6 +138,12 @@ def chain_share(chain, front, amplitude=0.15, codes=CODES):
 # Each stage's gain is the ratio of slopes at its crossing and its pole is the lag it adds. The
 # inverter pole is a stand-in fitted to its 100 ps decision, since the inverter is not linear.
 TABLES = {
+    "ss_cold": dict(amplitude=0.153, front=[Stage(poles=[50e-12])], chain=[
+        Stage(gain=2.97, poles=[37e-12], limit=0.34),
+        Stage(gain=2.58, poles=[41e-12], limit=0.27),
+        Stage(gain=1.96, poles=[29e-12], limit=0.58),
+        Stage(gain=0.86, coupling=0.8e-9),
+        Stage(gain=8.0, poles=[55e-12], limit=0.5)]),
     "ss_hot": dict(amplitude=0.120, front=[Stage(poles=[50e-12])], chain=[
         Stage(gain=2.54, poles=[34e-12], limit=0.36),
         Stage(gain=2.28, poles=[38e-12], limit=0.26),
