@@ -82,24 +82,17 @@ echo "sum_load_drop_v = $&load_drop"
 echo "summing_node: ac sweep"
 ac dec 40 1e7 2e10
 
-* Take the phase delay at 30 MHz from the mixer pins, where a ramp's lag equals it
+* Take the phase delay of the summing node from the mixer pins at 30 and 200 MHz
+* Leave the converter stages to the chain bench, because their input coupling leads the phase here.
 let pins = v(in_i_p) - v(in_i_n)
 let summing = (v(sum_p) - v(sum_n)) / pins
-let first = (v(xconverter.first_p) - v(xconverter.first_n)) / pins
-let second = (v(xconverter.second_p) - v(xconverter.second_n)) / pins
-meas ac summing_phase find vp(summing) at=3e7
-meas ac first_phase find vp(first) at=3e7
-meas ac second_phase find vp(second) at=3e7
+meas ac summing_phase_slow find vp(summing) at=3e7
+meas ac summing_phase_fast find vp(summing) at=2e8
 meas ac summing_gain find vm(summing) at=3e7
-meas ac first_gain find vm(first) at=3e7
-let summing_lag = -summing_phase / (2 * pi * 3e7) * 1e12
-let first_lag = -first_phase / (2 * pi * 3e7) * 1e12
-let second_lag = -second_phase / (2 * pi * 3e7) * 1e12
-let first_stage_gain = first_gain / summing_gain
-echo "summing_lag_ps = $&summing_lag"
-echo "first_stage_lag_ps = $&first_lag"
-echo "second_stage_lag_ps = $&second_lag"
+let summing_lag_slow = -summing_phase_slow / (2 * pi * 3e7) * 1e12
+let summing_lag_fast = -summing_phase_fast / (2 * pi * 2e8) * 1e12
+echo "summing_lag_30mhz_ps = $&summing_lag_slow"
+echo "summing_lag_200mhz_ps = $&summing_lag_fast"
 echo "mixer_gain = $&summing_gain"
-echo "first_stage_gain = $&first_stage_gain"
 .endc
 .end
