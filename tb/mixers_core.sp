@@ -5,15 +5,15 @@ VSUPPLY VDD 0 {vdd}
 
 * Unit source bias
 * Stand in for the bias block with one weight-8 unit source in diode connection.
-IVBU VDD VBU 48u
-XVBU_REPLICA VBU VBU 0 0 sg13_lv_nmos w=48u l=2u ng=8 ad=9.12p as=10.92p pd=51.04u ps=63.64u
+IVBU VDD VBU 64u
+XVBU_REPLICA VBU VBU 0 0 sg13_lv_nmos w=128u l=2u ng=8 ad=24.32p as=29.12p pd=131.04u ps=163.64u
 CVBU_DECOUPLE VBU 0 2p
 
 * Input level
 * Stand in for the bias block with one weight-8 input device at half the
 * slice current, above an rppd that drops the tail target.
-ICM VDD VCM_REF 24u
-XCM_REPLICA VCM_REF VCM_REF CM_TAIL 0 sg13_lv_nmos w=1.6u l=0.3u ng=8 ad=0.304p as=0.364p pd=4.64u ps=5.64u
+ICM VDD VCM_REF 32u
+XCM_REPLICA VCM_REF VCM_REF CM_TAIL 0 sg13_lv_nmos w=2.88u l=0.3u ng=8 ad=0.547p as=0.655p pd=5.92u ps=7.24u
 XCM_DROP CM_TAIL 0 0 rppd w=0.5u l=17u
 
 * Inputs
