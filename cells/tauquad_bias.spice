@@ -9,16 +9,31 @@ XMreference IREF IREF VSS VSS sg13_lv_nmos w=80u l=4u ng=10 ad=13.6p as=15.2p pd
 * Sink for the PMOS gate line
 XMsink_pmos pgate IREF VSS VSS sg13_lv_nmos w=40u l=4u ng=5 ad=7.6p as=8.4p pd=49u ps=56u $ 50 uA
 
-* PMOS gate line
+* PMOS gate line of the unit feed and the replica
 * PMOS unit is 4u/1u for 10 uA, 0.15 V saturation so outputs keep headroom over a 0.7 V diode at 1.08 V
 XMdiode_pmos pgate pgate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=3.8p as=4.2p pd=23.6u ps=26.4u $ 50 uA diode
-XCpgate pgate VDD cap_cmim w=20u l=20u $ 0.6 pF, holds the line to VDD through supply ripple
+XCpgate pgate VDD cap_cmim w=40u l=40u $ 2.4 pF to VDD, holds the gate within 0.3 mV of VDD ripple
+
+* Cascoded PMOS lines of the block currents
+* Run the cascoded mirror at a quarter of the unit density (16u/1u for 10 uA), so that each
+* device keeps about 0.1 V of saturation voltage and the stack fits above a 0.75 V pin at ss_cold.
+* The resistor between the two gates sets the main devices' drain voltage, about 0.25 V.
+XMsink_cascode cascode_gate IREF VSS VSS sg13_lv_nmos w=27.2u l=8u ng=4 ad=5.2p as=5.8p pd=33u ps=38u $ 20 uA
+XRcascode main_gate cascode_gate VSS rppd w=0.5u l=24u b=0 $ 12.5 kohm, 0.25 V at 20 uA
+XMreference_main reference_mid main_gate VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ad=6.1p as=6.7p pd=38u ps=42u $ 20 uA
+XMreference_cascode main_gate cascode_gate reference_mid VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.1p as=6.7p pd=38u ps=42u
+XCmain_gate main_gate VDD cap_cmim w=40u l=40u $ 2.4 pF to VDD
+XCcascode_gate cascode_gate VDD cap_cmim w=26u l=26u $ 1 pF to VDD
 
 * Block currents, sourced into each block's own diode
-XMdivider IB_DIV pgate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=3.8p as=4.2p pd=23.6u ps=26.4u $ 50 uA
-XMintegrator_i IB_INT_I pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=1.68p pd=9.4u ps=10.6u $ 20 uA
-XMintegrator_q IB_INT_Q pgate VDD VDD sg13_lv_pmos w=8u l=1u ng=2 ad=1.52p as=1.68p pd=9.4u ps=10.6u $ 20 uA
-XMconverter IB_CNV pgate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=3.8p as=4.2p pd=23.6u ps=26.4u $ 50 uA
+XMdivider divider_mid main_gate VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ 50 uA
+XMdivider_cascode IB_DIV cascode_gate divider_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u
+XMintegrator_i integrator_i_mid main_gate VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ad=6.1p as=6.7p pd=38u ps=42u $ 20 uA
+XMintegrator_i_cascode IB_INT_I cascode_gate integrator_i_mid VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.1p as=6.7p pd=38u ps=42u
+XMintegrator_q integrator_q_mid main_gate VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ad=6.1p as=6.7p pd=38u ps=42u $ 20 uA
+XMintegrator_q_cascode IB_INT_Q cascode_gate integrator_q_mid VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.1p as=6.7p pd=38u ps=42u
+XMconverter converter_mid main_gate VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ 50 uA
+XMconverter_cascode IB_CNV cascode_gate converter_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u
 
 * Mixer unit-source gate line
 * Replicate the mixer unit finger (6u/2u, 6 uA) ten times, so VBU sets 6 uA per weight in the array
@@ -28,6 +43,7 @@ XCvbu VBU VSS cap_cmim w=36u l=36u $ 2 pF line decoupling
 
 * Mixer input level
 * Replicate one half-slice at the array's current density, one input finger (0.2u/0.3u) at 3 uA each, above a resistor that drops the 0.22 V tail target.
+* Feed it from the plain gate line, because VCM_REF sits only 0.28 V below VDD at ss_cold, too little for a cascode.
 XMreplica_feed VCM_REF pgate VDD VDD sg13_lv_pmos w=12u l=1u ng=3 ad=2.3p as=2.5p pd=14u ps=16u $ 30 uA
 XMreplica_input VCM_REF VCM_REF replica_tail VSS sg13_lv_nmos w=2u l=0.3u ng=10 ad=0.6p as=0.68p pd=8.2u ps=9.0u $ ten input fingers
 XRreplica_tail replica_tail VSS VSS rppd w=1u l=26u b=0 $ 7.3 kohm, 0.22 V at 30 uA

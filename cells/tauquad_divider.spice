@@ -30,12 +30,19 @@ Cwire_n Q_N VSS 5f $ estimated wire load
 
 .subckt tauquad_divider CLK_P CLK_N I_P I_N Q_P Q_N IB VDD VSS
 
+* Quiet rail
+* Feed the latches through 60 ohm into 190 pF, a 14 MHz corner. The latch delay follows the
+* supply against the clock's fixed level, and this moved the edges 1.2 ps pp under the 100 MHz
+* supply sine at ss_cold, against 0.17 ps with the filter.
+XRrail VDD rail VSS rsil w=4u l=32u b=0 $ 60 ohm, 48 mV at the latches' 0.8 mA
+XCrail rail VSS cap_cmim w=353u l=353u $ 190 pF
+
 * Bias diode
 XMbias IB IB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=9u ps=18u $ 50 uA, one eighth of each tail
 
 * Master tracks while CLK_P is high
-Xmaster CLK_P CLK_N Q_N Q_P I_P I_N IB VDD VSS tauquad_divider_latch
+Xmaster CLK_P CLK_N Q_N Q_P I_P I_N IB rail VSS tauquad_divider_latch
 
 * Slave tracks while CLK_N is high, a quarter output period later
-Xslave CLK_N CLK_P I_P I_N Q_P Q_N IB VDD VSS tauquad_divider_latch
+Xslave CLK_N CLK_P I_P I_N Q_P Q_N IB rail VSS tauquad_divider_latch
 .ends tauquad_divider

@@ -4,23 +4,37 @@
 + CMFB_OUT LOAD_GATE
 
 * Tail bias diode
-XMbias mirror mirror VSS VSS sg13_lv_nmos w=16u l=2u ng=8 ad=3p as=3.6p pd=19u ps=24u $ 2 um fingers
+XMbias IB IB VSS VSS sg13_lv_nmos w=16u l=2u ng=8 ad=3p as=3.6p pd=19u ps=24u $ 2 um fingers
 
 * Cascode gate bias
-* Lift the IB pin above the mirror gate with a series resistor, so the cascode gate costs no extra current. The pin then sits at 0.88 V at ss_cold, which still leaves the bias block's PMOS 0.2 V.
-XRlift IB mirror VSS rppd w=0.5u l=43u b=0 $ 22 kohm, 0.44 V at 20 uA
-XCcascode_gate IB VSS cap_cmim w=14u l=14u $ 0.3 pF, holds the gate against tail steps
+* Take the cascode gates from VCM_REF, which is one input device's Vgs plus 0.22 V and so tracks
+* the cascode's own Vgs over corners. A resistor lift on the IB pin put the pin at 0.85 V at
+* ss_cold and left the bias block's PMOS no room for a cascode.
+XCcascode_gate VCM_REF VSS cap_cmim w=14u l=14u $ 0.3 pF, holds the gate against tail steps
 
 * Binary tail, unit always on
 * Use 2 um long tail devices because this kit's short devices move their current by 40% per volt of drain voltage.
 * Widen the fingers by 10% over the bias diode because the cascode holds their drains near 0.17 V, half the diode's voltage.
-XMunit sources mirror VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u $ unit 20 uA
-XMsource0 drain0 mirror VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 m=1 ad=3.3p as=4p pd=21u ps=26u $ 20 uA
-XMsource1 drain1 mirror VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 m=2 ad=3.3p as=4p pd=21u ps=26u $ 40 uA
-XMsource2 drain2 mirror VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 m=4 ad=3.3p as=4p pd=21u ps=26u $ 80 uA
-XMsource3 drain3 mirror VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 m=8 ad=3.3p as=4p pd=21u ps=26u $ 160 uA
+XMunit sources IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u $ unit 20 uA
+* Draw each unit as its own instance, because copies made with m share one mismatch draw.
+XMsource0 drain0 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u $ 20 uA
+XMsource1_0 drain1 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u $ 40 uA in 2 units
+XMsource1_1 drain1 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource2_0 drain2 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u $ 80 uA in 4 units
+XMsource2_1 drain2 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource2_2 drain2 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource2_3 drain2 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource3_0 drain3 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u $ 160 uA in 8 units
+XMsource3_1 drain3 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource3_2 drain3 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource3_3 drain3 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource3_4 drain3 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource3_5 drain3 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource3_6 drain3 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
+XMsource3_7 drain3 IB VSS VSS sg13_lv_nmos w=17.6u l=2u ng=8 ad=3.3p as=4p pd=21u ps=26u
 
 * SET switches
+* Keep m on the switches, because they run in triode and their mismatch barely moves the current.
 XMenable0 sources SET0 drain0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ 20 mV drop at 20 uA per finger
 XMenable1 sources SET1 drain1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMenable2 sources SET2 drain2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -28,7 +42,7 @@ XMenable3 sources SET3 drain3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=8 ad=0.34p as
 
 * Tail cascode
 * Put a cascode between the binary sources and the switch pair. The pair's common source follows the high clock level, which settles and steps at the other latch's clock edge, and without the cascode it charges 90 fF of source drains out of the ramp nodes and kinks every ramp.
-XMcascode tail IB sources VSS sg13_lv_nmos w=12u l=0.13u ng=2 ad=1.16p as=1.74p pd=6.4u ps=7.7u $ short and narrow for a small tail node
+XMcascode tail VCM_REF sources VSS sg13_lv_nmos w=18u l=0.13u ng=3 ad=1.6p as=2.4p pd=9.6u ps=11.5u $ short for a small tail node, 18 um for a low Vgs under VCM_REF
 
 * Switch pair
 * Size the pair for 0.2 V of tail headroom at ss_cold with both gates at the mid level, because the CMFB check runs there. A narrower pair would sit further into saturation at ff_cold.
@@ -55,12 +69,23 @@ XCfeed_p ramp_p sense cap_cmim w=6u l=6u $ 54 fF feedforward
 XCfeed_n ramp_n sense cap_cmim w=6u l=6u
 
 * CMFB tail, one eighth of the integrator tail
-* Widen the CMFB fingers 3% over the tail fingers because their cascode runs near triode at the CMFB pair's low source level. This keeps the output level within 6 mV of VCM_INT at SET 0, 8 and 15.
-XMcmfb_unit cmfb_sources mirror VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u $ 2.5 uA, one finger of the tail unit
-XMcmfb_source0 cmfb_drain0 mirror VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 m=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
-XMcmfb_source1 cmfb_drain1 mirror VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 m=2 ad=0.77p as=0.77p pd=5.2u ps=5.2u
-XMcmfb_source2 cmfb_drain2 mirror VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 m=4 ad=0.77p as=0.77p pd=5.2u ps=5.2u
-XMcmfb_source3 cmfb_drain3 mirror VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 m=8 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+* Widen the CMFB fingers 3% over the tail fingers because their cascode runs near triode at the CMFB pair's low source level. This keeps the output level within 9 mV of VCM_INT at SET 0, 8 and 15.
+XMcmfb_unit cmfb_sources IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u $ 2.5 uA, one finger of the tail unit
+XMcmfb_source0 cmfb_drain0 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source1_0 cmfb_drain1 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source1_1 cmfb_drain1 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source2_0 cmfb_drain2 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source2_1 cmfb_drain2 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source2_2 cmfb_drain2 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source2_3 cmfb_drain2 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source3_0 cmfb_drain3 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source3_1 cmfb_drain3 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source3_2 cmfb_drain3 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source3_3 cmfb_drain3 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source3_4 cmfb_drain3 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source3_5 cmfb_drain3 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source3_6 cmfb_drain3 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
+XMcmfb_source3_7 cmfb_drain3 IB VSS VSS sg13_lv_nmos w=2.27u l=2u ng=1 ad=0.77p as=0.77p pd=5.2u ps=5.2u
 XMcmfb_enable0 cmfb_sources SET0 cmfb_drain0 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XMcmfb_enable1 cmfb_sources SET1 cmfb_drain1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=2 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 XMcmfb_enable2 cmfb_sources SET2 cmfb_drain2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=4 ad=0.1p as=0.1p pd=1.28u ps=1.28u
@@ -68,7 +93,7 @@ XMcmfb_enable3 cmfb_sources SET3 cmfb_drain3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=
 
 * CMFB cascode
 * Cascode the CMFB units from the same gate, so their drains track the tail units' drains over corners and the 1 to 8 ratio holds.
-XMcmfb_cascode cmfb_tail IB cmfb_sources VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ one eighth of the tail cascode
+XMcmfb_cascode cmfb_tail VCM_REF cmfb_sources VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u $ one sixth of the tail cascode, as tuned with the 12 um cascode
 
 * CMFB pair
 * Keep the pair near moderate inversion because its gm sets both the common-mode accuracy and the loop crossover near 100 MHz.

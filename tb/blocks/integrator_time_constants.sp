@@ -1,11 +1,17 @@
 Tauquad integrator leak and coupling time constants
 
-* Supply and bias stand-ins
+* Supply and reference
 Vsupply vdd 0 {vdd}
-Vcm_int vcm_int 0 {vdd-0.45}
-Vcm_ref vcm_ref 0 0.85
-Ibias vdd ib 20u
-Rshunt vdd ib 1meg
+Ireference 0 iref 100u
+
+* Bias block for IB, VCM_INT and VCM_REF
+* Use the real bias block, because the cascode gates sit on VCM_REF, which moves over corners.
+.include $ROOT/cells/tauquad_bias.spice
+.include $ROOT/cells/tauquad_integrator.spice
+Xbias iref ib_divider ib ib_q ib_converter vbu vcm_int vcm_ref vdd 0 tauquad_bias
+Xdivider_load ib_divider ib_divider 0 0 sg13_lv_nmos w=8u l=0.5u ng=2 ad=1.36p as=2.72p pd=9u ps=18u
+Xintegrator_q_load ib_q ib_q 0 0 sg13_lv_nmos w=16u l=2u ng=8 ad=3p as=3.6p pd=19u ps=24u
+Xconverter_load ib_converter ib_converter 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * Switch gates
 * Drive the ac sweep around the mid level and the transient with a 1 GHz square at the divider levels, because the leak differs between the two states.
