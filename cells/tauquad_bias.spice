@@ -12,18 +12,21 @@ XMsink_pmos pgate IREF VSS VSS sg13_lv_nmos w=40u l=4u ng=5 ad=7.6p as=8.4p pd=4
 * PMOS gate line of the unit feed and the replica
 * PMOS unit is 4u/1u for 10 uA, 0.15 V saturation so outputs keep headroom over a 0.7 V diode at 1.08 V
 XMdiode_pmos pgate pgate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=3.8p as=4.2p pd=23.6u ps=26.4u $ 50 uA diode
-XCpgate pgate VDD cap_cmim w=40u l=40u $ 2.4 pF to VDD, holds the gate within 0.3 mV of VDD ripple
+XCpgate pgate VDD cap_cmim w=20u l=20u $ 0.6 pF, holds the line to VDD through supply ripple
 
 * Cascoded PMOS lines of the block currents
 * Run the cascoded mirror at a quarter of the unit density (16u/1u for 10 uA), so that each
 * device keeps about 0.1 V of saturation voltage and the stack fits above a 0.75 V pin at ss_cold.
 * The resistor between the two gates sets the main devices' drain voltage, about 0.25 V.
-XMsink_cascode cascode_gate IREF VSS VSS sg13_lv_nmos w=27.2u l=8u ng=4 ad=5.2p as=5.8p pd=33u ps=38u $ 20 uA
-XRcascode main_gate cascode_gate VSS rppd w=0.5u l=24u b=0 $ 12.5 kohm, 0.25 V at 20 uA
-XMreference_main reference_mid main_gate VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ad=6.1p as=6.7p pd=38u ps=42u $ 20 uA
-XMreference_cascode main_gate cascode_gate reference_mid VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.1p as=6.7p pd=38u ps=42u
-XCmain_gate main_gate VDD cap_cmim w=40u l=40u $ 2.4 pF to VDD
-XCcascode_gate cascode_gate VDD cap_cmim w=26u l=26u $ 1 pF to VDD
+* Leave both gate lines without added capacitance, because at start-up the 50 uA sink must pull
+* them down from VDD. With 3.4 pF added and a 20 uA sink the block currents took 150 ns to settle.
+* The main devices' own 2.5 pF of gate to source holds the main line to VDD through supply ripple.
+* Use an 8 um sink, scaled to the 4 um reference, because its drain sits 0.3 V under the diode at
+* ss_cold and 0.1 V over it at ff_cold, and a 4 um sink moved the block currents from -3% to +9%.
+XMsink_cascode cascode_gate IREF VSS VSS sg13_lv_nmos w=70.8u l=8u ng=10 ad=13.5p as=15.1p pd=85u ps=99u $ 50 uA, 4% over the 8 to 4 um ratio to centre the block currents
+XRcascode main_gate cascode_gate VSS rppd w=1u l=18u b=0 $ 5 kohm, 0.25 V at 50 uA
+XMreference_main reference_mid main_gate VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ 50 uA
+XMreference_cascode main_gate cascode_gate reference_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u
 
 * Block currents, sourced into each block's own diode
 XMdivider divider_mid main_gate VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ 50 uA
