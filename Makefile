@@ -5,7 +5,7 @@ JOBS ?= 8
 CORNER ?= tt
 DECODER := build/decoder/decoder_cosim.vvp
 
-.PHONY: all rtl stimulus sim test decoder blocks converter-supply summing-node clean
+.PHONY: all rtl stimulus sim test decoder block crossed clean
 
 all: rtl
 
@@ -28,16 +28,17 @@ sim: rtl
 decoder:
 	bash tb/decoder_bench.sh
 
-# Block runs recorded in the design notes
-converter-supply:
-	@mkdir -p build/blocks/converter
-	$(PYTHON) tb/blocks/converter_run.py supply --runner $(CURDIR)/tb/blocks/ngcorner --folder build/blocks/converter --corners ss_hot,ss_cold
+# Run one block bench at one corner, for example make block BENCH=converter_chain CORNER=ss_hot
+block:
+	signoff sim signoff/tauquad.toml $(BENCH) --corner $(CORNER) --out build/work/$(BENCH)_$(CORNER)
 
-summing-node:
-	$(PYTHON) -m tauquad.blocks tb/blocks/summing_node.sp ss_hot
+# Run each block's shortest bench at the crossed corners, outside CI
+CROSSED_BENCHES ?= cmfb bias_headroom mixers_operating_point summing_node converter_chain
+crossed:
+	signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_cold_wcs -j $(JOBS) --out build/work/crossed
 
 # Build from source, run the tests and the whole sign-off, then print what is open
-test: rtl extracted
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/mixers.toml -j $(JOBS); mixers=$$?; \
 	signoff run signoff/tauquad.toml -j $(JOBS); whole=$$?; \
