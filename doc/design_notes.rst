@@ -208,6 +208,149 @@ zero width as unset. A repeating PWL replaced it.
 Transient runs that started with ``uic`` left the integrator bias node charging for tens of
 nanoseconds. The block benches start from an operating point with ``.ic`` instead.
 
+Converter at the slow corners
+-----------------------------
+
+The first converter decided about 210 ps after its input crossed at ss_cold, and its OUT edges
+moved by 30.5 ps under the supply sine at code 32 (``converter_probe``, a copy of the supply bench
+with the chain's nodes saved, ss_cold). The summing node gave 0.37 mV/ps, the two CML stages 1.0
+and 3.0 mV/ps, and the AC-coupled inverters sat near threshold on a 1.03 V rail. The converter now
+takes the summing node through a 12 ns coupling into three CML stages, each coupled through 10 ns
+and biased from a replica of the pair above an rppd, so no tail depends on the stage before it.
+function_corners went from 15.0 to 3.30 deg at ss_cold and from 11.1 to 4.79 deg at ss_hot, and
+supply_pushing from 30.4 to 7.39 ps at ss_cold and from 32.9 to 7.59 ps at ss_hot (``signoff sim``
+of steps and supply, schematic, with the front end of the first circuit). Both rows still missed
+at ss_hot, and supply_pushing at ss_cold. The specification names a two-stage differential
+amplifier ahead of the inverters, so the third stage is a departure from it, which stands open.
+
+The chain's share of the law error stayed near 4.4 deg at ss_hot, worst at code 48, whose next
+triangle corner comes 61 ps after the summing-node crossing. The lag spread between codes 16 and 48
+grows stage by stage, about 7 ps through the CML stages and 6 ps through the inverters and driver
+(``converter_chain`` at ss_hot). Larger or smaller inverters, a stronger cross-coupled pair,
+smaller buffers, lower loads and capacitive degeneration of the first stage each moved it by
+less than 1.5 ps. A 30% larger summing-node slope gained 2 ps.
+
+A tail target of 0.28 V left the converter's first tail 30 mV above saturation at ss_cold, and
+0.39 V left 18 mV at ss_hot, where the tail's saturation voltage is highest. The replica's PMOS feed
+also runs out of headroom at the slow corners, so the replica's drop is set by measurement. With
+1 um tails the first tail keeps 49 mV at ss_hot (``converter_chain`` operating point).
+
+A cross-coupled pair at one quarter of the inverters added about 50 ps to the decision at ss_cold
+(190 against 141 ps), because its hysteresis holds the sense nodes until the input difference
+overcomes it (``converter_chain`` at ss_cold). The pair stays at one twentieth.
+
+With three stages at 800 uA the whole circuit took 8.25 mW at code 32 against 8 mW (``power`` at
+tt). The third tail went to 600 uA, the inverters to 0.7 of their size, the second tail to 700 uA
+and the level replica to 20 uA, which gave 7.85 mW. Each step lengthened the lag spread over codes
+16 to 48 by 0.5 to 0.8 ps at ss_hot, and function_corners there rose from 4.54 to 4.79 deg.
+
+With 0.5 um tails the third stage turned 15 mV of common-mode ripple on its inputs into 6.7 mV at
+its outputs, and the converter alone moved its edges by 4.3 ps under the supply sine at ss_cold.
+Tails of 1 um at twice the width gave 5.1 mV and 3.4 ps (``converter_supply`` at ss_cold).
+
+The quiet rail's 40 ohm and 300 pF settle with a 12 ns time constant after the operating point,
+because the switching CMOS draws more than the static circuit. A straight-line fit of the edges
+then reads the 12 mV drift as supply pushing, so the converter supply bench fits a quadratic.
+
+The mixers' stack at ss_hot leaves no room for a 0.35 V load drop. The unit source's saturation
+voltage floors near 0.16 V in weak inversion whatever its width, the input device needs 0.22 V and
+the cascode 0.21 V, each wants 50 mV of margin, and at 1.08 V that leaves about 0.33 V for the
+drop and the summing node's swing. The unit now runs at 8 uA and the loads drop 0.30 V at ss_cold
+and 0.32 V at ss_hot. The unit source, input device and cascode keep 49, 47 and 51 mV at ss_hot
+(``mixers_operating_point`` at code 32). The larger cascode and input fingers raised the summing
+node's lag to 66 ps at ss_hot (``summing_node``, phase delay at 200 MHz).
+
+The law calculation of ``tauquad/model.py``, fed the stage table of ``converter_chain``, predicts
+1.65 deg at ss_hot and 1.59 deg at ss_cold for the chain, against 4.41 and 3.20 deg measured in the
+whole circuit. It underestimates by about 2.5 times, because it stands the inverters in as a
+fitted linear pole with a limit. The inverters' slow decision is not linear.
+
+Front-end supply pushing
+------------------------
+
+The front end moved the edges at the summing node by 2.33 ps pp at ss_cold and 1.86 ps at ss_hot
+under the 20 mV, 100 MHz supply sine, against the 1.5 ps budget (``frontend_supply`` bench,
+schematic, with the set state of tt). Probing each stage put 1.59 ps at the divider outputs. With
+ideal bias currents and the sine on the divider alone, the divider moved 1.19 ps, and 0.39 ps when
+the clock sources followed the supply, so the latch delay follows the supply against the clock's
+fixed level. The latches now run from a rail of 60 ohm of rsil into 190 pF, a 14 MHz corner, which
+gave 0.17 ps in the same probe. The summing node then moves 1.20 ps at ss_cold and 1.11 ps at
+ss_hot (``frontend_supply``, before and after). The rail takes 48 mV off the latches' high level.
+
+With no supply sine at all, the triangle edges moved 0.6 ps pp at ss_cold from the tt set state,
+because the straight-line fit cannot remove a decaying offset. Supply-pushing figures taken from an
+unsettled start include that drift.
+
+Bias headroom
+-------------
+
+The integrator's 22 kohm lift resistor put its IB pin at 0.85 V at ss_cold, which left the bias
+PMOS 22 mV inside saturation and no room for a cascode (``bias_headroom`` at ss_cold). The IB pin
+now drives the mirror diode directly and sits at 0.40 V. The tail and CMFB cascodes take their gate
+from VCM_REF, which tracks an NMOS Vgs plus 0.22 V, and the tail cascode is 18 um wide so that the
+sources keep their drain voltage. The CMFB cascode went from 2 to 3 um to keep its ratio, after
+the 18 um tail cascode left the output 16.5 mV off VCM_INT at ss_hot and SET = 15 (``cmfb``).
+The divider, integrator and converter currents now come from a cascoded PMOS line at a quarter of
+the unit density. A 4 um sink for that line moved the block currents from -3% at ss_cold to +9% at
+ff_cold, because its drain sits 0.3 V under the reference diode at ss_cold and 0.1 V over it at
+ff_cold. An 8 um sink, scaled to the 4 um reference, gives integrator IB of 20.15, 19.63 and
+20.60 uA at ss_cold, ss_hot and ff_cold, against 18.9 to 22.2 uA before (``bias_headroom``).
+
+The first cascoded line had 3.4 pF added to its gates and a 20 uA sink, and the block currents
+took 150 ns to settle after the supply ramp at ss_hot (bias alone, 20 ns ramp). Without the added
+capacitance and with a 50 uA sink they settle in 74 ns, and the whole circuit starts in 168.5 ns
+at ss_hot (``startup``, with the first converter, 149 ns before).
+
+The integrator tail cascode stays 0.10 to 0.13 V inside its saturation voltage at ss_cold and
+ss_hot, the CMFB units 0.01 to 0.16 V, and the divider tail 0.03 to 0.06 V (``bias_headroom``).
+This is open.
+
+Set state
+---------
+
+The set state held tt's levels, so the slow corners were still settling when the steps bench
+measured code 0 (repeat 0.71 deg at ss_cold, 0.52 deg at ss_hot). ``tb/blocks/set_state.py`` now
+runs the front end at code 0 for 80 ns at each corner (``frontend_settle`` bench) and writes the
+levels at a whole number of periods into ``tb/initial_state.inc``. A control section picks ss_hot by
+temperature and resets the circuit, because ngspice cannot read the temperature while it reads the
+deck. The repeat gap fell to 0.146 deg at ss_cold and 0.311 deg at ss_hot (steps, with the first
+converter), still over 0.1 deg. The set state does not hold the converter's new coupling nodes, so
+those settle from the operating point.
+
+Simulation time
+---------------
+
+On this machine a whole-circuit run costs about 6.5 CPU-seconds per simulated nanosecond, against
+2.7 on the machine that landed the first circuit. The stepped bench took 900 to 1120 s of CPU at
+each corner, and a first try of the stepped bench at four corners without ``set xtrtol=7`` ran into
+signoff's 30-minute stop at every corner while eight other runs shared the cores. A profile of the
+power bench at tt (``rusage``) put 88% of its time in device evaluation. Removing the decoder's
+co-simulation changed the time by less than 1%, and the default reltol saved 16%.
+
+``set xtrtol=7`` moved the stepped phases by at most 0.024 deg at tt, 0.016 deg at ss_cold,
+0.016 deg at ss_hot and 0.017 deg at ff_cold once a common offset was removed (steps at four
+corners, first circuit, with and without the option), so every whole-circuit deck now sets it.
+
+Steps of up to 10 ps instead of 5 ps moved the stepped phases by 0.048 deg at tt but by 0.121 deg
+at ss_cold (steps, first circuit, offset removed), so the stepped bench keeps 5 ps. The sweep, which
+runs only at tt, and the start-up bench, which judges edges to 1 deg, take steps of up to 10 ps,
+because at 5 ps the sweep would take about 30 minutes here.
+
+The whole circuit with the extracted mixers core ran 1.37 times slower than on the schematic (power
+bench at tt, side by side). At that cost the sweep and the start-up bench come close to signoff's
+30-minute stop on this machine, so the whole-circuit rows still run on the schematic, and the
+extracted core is judged in its own configuration.
+
+Planted faults
+--------------
+
+Swapping the CMFB sense and reference inputs sent the integrator outputs 0.37 V off VCM_INT, so the
+cmfb bench refused its figure at every corner, which is no catch. Both feedforward capacitors drawn
+0.6 um wide instead of 6 um left 29.7 to 42.0 deg of margin with the first integrator, but 33.2 to
+45.3 deg with the cascoded one, which passes at one corner. Both capacitors tied to VSS instead of
+the sense node leave 28.2 to 42.7 deg at the four corners against 45 deg (``cmfb``, present
+integrator), so that slip is the planted circuit fault.
+
 Mixers layout
 -------------
 
