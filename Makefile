@@ -1,6 +1,7 @@
 # Tauquad build and checks
 
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 JOBS ?= 8
 CORNER ?= tt
 DECODER := build/decoder/decoder_cosim.vvp
@@ -52,7 +53,7 @@ clean:
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: layout extracted
+.PHONY: layout layout-picture extracted
 
 layout:
 	@mkdir -p build/layout
@@ -60,6 +61,9 @@ layout:
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/tauquad_mixers.tcl < /dev/null > magic.log 2>&1 || (tail -20 magic.log; exit 1)
 	@grep -E "^(schematic size|core|placed|Total DRC|wrote)" build/layout/magic.log
 	@test -s build/layout/tauquad_mixers.gds || (grep -i error build/layout/magic.log; exit 1)
+
+# Picture the drawn core for doc/mixers_layout.png
+layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/tauquad_mixers.gds build/layout/tauquad_mixers.png
 
 # Extract the core and merge its fingers, so the whole circuit simulates about one device a slice function

@@ -351,6 +351,66 @@ cmfb bench refused its figure at every corner, which is no catch. Both feedforwa
 the sense node leave 28.2 to 42.7 deg at the four corners against 45 deg (``cmfb``, present
 integrator), so that slip is the planted circuit fault.
 
+Crossed corners
+---------------
+
+Each block's shortest bench was run once at four crossed corners, outside CI, with ``make crossed``
+on the schematic: ss at -10 C and 1.32 V (ss_cold_high), ff at 105 C and 1.08 V (ff_hot_low), ss at
+-10 C and 1.08 V with the bcs passives (ss_cold_bcs), and ff at -10 C and 1.32 V with the wcs
+passives (ff_cold_wcs). The corners live in ``tb/crossed/crossed.toml``, a configuration that
+``make test`` does not run. Five benches ran at each corner: cmfb, bias_headroom,
+mixers_operating_point, summing_node and converter_chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss_cold_high
+     - ff_hot_low
+     - ss_cold_bcs
+     - ff_cold_wcs
+   * - cmfb, margin at SET = 8 (deg)
+     - 52.0
+     - refused
+     - refused
+     - 51.2
+   * - mixers_operating_point, unit source margin (mV)
+     - 127
+     - 19
+     - 63
+     - 124
+   * - mixers_operating_point, cascode margin (mV)
+     - 147
+     - -14
+     - 203
+     - 19
+   * - bias_headroom, reference cascode margin (mV)
+     - 143
+     - -3
+     - 191
+     - 55
+   * - bias_headroom, replica feed margin (mV)
+     - 413
+     - 45
+     - 25
+     - 459
+   * - converter_chain, lag spread over codes 16 to 48 (deg)
+     - 2.75 to 5.09 over the four corners, worst at ss_cold_bcs
+     -
+     -
+     -
+   * - summing_node, lag at 30 MHz (ps)
+     - 72.1
+     - 86.7
+     - 77.8
+     - 76.6
+
+The cmfb bench refused its figure at ff_hot_low, where the integrator outputs sat 10.2 mV off
+VCM_INT at SET = 8 and 16.0 mV at SET = 15, and at ss_cold_bcs, 15.9 mV off at SET = 15. The check
+allows 10 mV. At ff_hot_low the mixers' cascode falls 14 mV into triode and the unit source keeps
+only 19 mV, and the bias reference cascode sits 3 mV inside its saturation voltage. None of these
+is mended yet. Each stands in ``signoff/pending``.
+
 Mixers layout
 -------------
 

@@ -171,3 +171,76 @@ marked open has no covering run yet, and its row stands in ``signoff/pending``.
        settles within 2 ns of a code change.
      - The steps bench's inverter-bias figure.
 
+
+Review of the redrawn converter
+-------------------------------
+
+The redrawn converter was given, with the specification and the plan, to a reviewer who had no
+part in it. The reviewer worked its operating points at ss_hot, ss_cold and tt, ran the converter
+alone on ideal summed triangles at ss_hot, and repeated the law calculation by hand. The cases
+below are open unless their row says otherwise, and each stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The converter has three CML stages ahead of the self-biased inverters, where the
+       specification names a two-stage differential amplifier. The plan allows only a second
+       cross-coupled pair of inverters as a further limiting stage.
+     - Serious
+     - Open. Go back to two stages and take the lag from a first-stage zero, current and the
+       second inverter pair.
+     - The pending row ``converter_topology``. No run can cover it.
+   * - E2
+     - The converter alone on ideal summed triangles gives a chain share of 2.23 deg over five
+       codes at ss_hot. The CML stages cause about 1.2 deg, and the slow decision turns a 5.5%
+       slope difference at the inverter input into 6.7 ps.
+     - Serious
+     - Open. Bring the decision within 50 ps, and add a decision term to the stage table.
+     - function_corners at ss_hot, and the steps bench's chain share figure.
+   * - E3
+     - The first-stage level replica carries about 10 uA instead of 20 uA at ss_hot, because its
+       PMOS feed is in triode, so the first tail keeps 49 mV and about 41 mV at the trough of
+       the supply sine.
+     - Moderate
+     - Open. Size the replica drop for a saturated feed at 1.08 V and widen the first tail.
+     - The converter_chain bench's tail margins at ss_hot.
+   * - E4
+     - The mixers' unit source keeps 49 mV and the cascode 47 mV above saturation at ss_hot,
+       against 50 mV.
+     - Moderate
+     - Open. Lower the load drop and take the slope from a degenerated first stage.
+     - The mixers_source_margin figure at ss_cold and ss_hot.
+   * - E5
+     - The converter alone moves OUT by 3.4 ps under the supply sine, against its 2.5 ps share,
+       and the first two stages keep their loads on VDD.
+     - Serious
+     - Open. Move the first two stages' loads to a filtered rail and make the decision follow the
+       input difference.
+     - supply_pushing, and the converter_supply_pushing figure.
+   * - E6
+     - Power at code 32 reads 7.85 mW, and the decoder's 36 registers at 250 MHz draw about
+       0.32 mW more that the co-simulated decoder does not show.
+     - Moderate
+     - Open. Count the decoder's switching power in the power figure and recover at least
+       0.5 mW.
+     - The power row, which does not yet count the decoder.
+   * - E7
+     - The converter's three couplings and quiet rail settle with 10 to 12 ns, and the set state
+       does not hold them, so the slow corners still drift at the repeated code.
+     - Moderate
+     - Open. Add those nodes to each corner's set state.
+     - The repeat row.
+   * - E8
+     - The inverter bias settles with 0.57 ns only while the inverter is linear. While it switches,
+       the time constant is about 2.5 ns, and 45% of a step remains after 2 ns.
+     - Moderate
+     - Open. State the figure for the switching inverter. Phase is not affected, because the
+       10 ns couplings ahead of it dominate.
+     - The steps bench's inverter_bias_settle_ns figure.

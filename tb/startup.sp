@@ -16,8 +16,8 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 * Start from zero, with no set state, and run 230 ns after the ramp
-* Take steps of up to 10 ps, because at 5 ps this run took about 25 minutes at ss_hot.
-* The settling figure counts edges more than 1 deg from their final phase, far above the 0.12 deg that 10 ps steps moved a phase.
+* Take steps of up to 10 ps, because the settling figure counts edges more than 1 deg from their final phase.
+* Note that 10 ps steps moved stepped phases by up to 0.12 deg at ss_cold, near the 0.1 deg drift that the final window allows.
 tran 2p 253n 0 10p uic
 wrdata startup.txt v(out)
 .endc

@@ -15,9 +15,8 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 * Run 20 ns to settle, then 32 codes of 8 ns
-* Take steps of up to 10 ps, because at 5 ps this run came within a few minutes of signoff's 30-minute stop.
-* At tt the stepped phases moved by at most 0.048 deg against 5 ps steps, once a common offset was removed.
-tran 2p 277n 0 10p
+* Keep steps of at most 5 ps, because with 10 ps the decoder's co-simulation stopped on a time reversal at 115 ns.
+tran 2p 277n 0 5p
 wrdata sweep.txt v(out)
 .endc
 .end
