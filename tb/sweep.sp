@@ -15,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out)
 * Run 20 ns to settle, then 32 codes of 8 ns
-* Keep steps of at most 5 ps, because with 10 ps the decoder's co-simulation stopped on a time reversal at 115 ns.
+* Keep steps of at most 5 ps, because with 10 ps the decoder's co-simulation hit a time reversal at 115 ns and then crawled.
 tran 2p 277n 0 5p
 wrdata sweep.txt v(out)
 .endc

@@ -58,7 +58,7 @@ machine. The drawn core is judged in `signoff/mixers.toml`. Rows marked unmet st
 | supply_pushing | supply.edge_pp_ps | at most 5 ps | 4.22 | 6.68 | 6.98 | 3.25 | unmet at ss_cold and ss_hot |
 | power | power.power_mw, code 32 | at most 8 mW | 7.68 | | | | met |
 | cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 54.8 | 53.5 | 62.3 | 53.0 | met |
-| startup | startup.settle_ns | at most 200 ns | 128.7 | refused | refused | STARTUP_FF | unmet at ss_cold and ss_hot |
+| startup | startup.settle_ns | at most 200 ns | 128.7 | refused | refused | 93.2 | unmet at ss_cold and ss_hot |
 | decoder_bench | decoder.failures | 0 | 0 | | | | met |
 | decoder_reset | decoder.unknown_after_reset | 0 | 0 | | | | met |
 | segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.37 | 1.16 | 1.33 | 1.34 | met |
@@ -112,7 +112,7 @@ the sweep and the start-up bench exceed the 10-minute aim, and that stands in `s
 | supply | 68 ns | 527 to 650 s | 4 corners |
 | duty | 44 ns | 310 to 412 s | 8 seeds at tt |
 | power | 40 ns | 311 s | tt |
-| startup | 252 ns | STARTUPTIME | 4 corners |
+| startup | 252 ns | 1434 to 1608 s, with steps of up to 10 ps | 4 corners |
 | cmfb | .op and .ac | 4 to 7 s | 4 corners |
 | frontend_supply | 68 ns, front end only | 384 to 486 s | ss_cold, ss_hot |
 | converter_chain | converter alone, 3 codes | 165 to 172 s | ss_cold, ss_hot |
