@@ -332,9 +332,13 @@ co-simulation changed the time by less than 1%, and the default reltol saved 16%
 corners, first circuit, with and without the option), so every whole-circuit deck now sets it.
 
 Steps of up to 10 ps instead of 5 ps moved the stepped phases by 0.048 deg at tt but by 0.121 deg
-at ss_cold (steps, first circuit, offset removed), so the stepped bench keeps 5 ps. The sweep, which
-runs only at tt, and the start-up bench, which judges edges to 1 deg, take steps of up to 10 ps,
-because at 5 ps the sweep would take about 30 minutes here.
+at ss_cold (steps, first circuit, offset removed), so the stepped bench keeps 5 ps. With 10 ps
+steps the sweep's decoder co-simulation hit a time reversal at 115 ns and the run reached only
+187 ns in 30 minutes (``signoff run``, sweep at tt), so the sweep keeps 5 ps and is allowed 60
+minutes, which stands open. The start-up bench, which judges edges to 1 deg, takes steps of up to
+10 ps and 24 to 27 minutes a corner. At ss_cold and ss_hot its final window then drifted by 0.112
+and 0.161 deg between its halves, and the bench refused a settling figure. Whether that drift is
+the circuit's slow rails or the coarser step is not yet known.
 
 The whole circuit with the extracted mixers core ran 1.37 times slower than on the schematic (power
 bench at tt, side by side). At that cost the sweep and the start-up bench come close to signoff's
