@@ -41,15 +41,17 @@ its slice to the positive input pair.
 
 ## Results
 
-Figures come from `signoff run signoff/tauquad.toml -j 8` on the schematic, with estimated wire loads. The whole-circuit rows
-do not run on the extracted mixers core yet, because it made every whole-circuit run 1.37 times
-slower, which brings the sweep and the start-up bench close to signoff's 30-minute stop on this
-machine. The drawn core is judged in `signoff/mixers.toml`. Rows marked unmet stand in
-`signoff/pending` with their reasons and their best figures.
+Figures come from `signoff run signoff/tauquad.toml -j 8` in `.ci/run` on a clean clone, which
+took 50 minutes of wall time on 8 cores. They are schematic figures. The blocks carry estimated
+wire loads, except inside the mixers core, whose estimates LVS refuses. The whole-circuit rows do
+not run on the extracted mixers core yet, because it made every whole-circuit run 1.37 times
+slower, which would take the sweep past signoff's 30-minute stop on this machine. The drawn core
+is judged in `signoff/mixers.toml`. Rows marked unmet stand in `signoff/pending` with their reasons
+and their best figures.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | SWEEP | | | | SWEEP_STATE |
+| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 1.79 | | | | met |
 | monotonic | steps.min_step_deg | at least 0 deg | 1.00 | 0.97 | 0.77 | 1.11 | met |
 | function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 2.35 | 3.03 | 4.81 | 1.46 | unmet at ss_hot |
 | duty_low | steps.duty_min_pct | at least 47% | 50.38 | 50.74 | 50.45 | 50.17 | met |
@@ -89,7 +91,7 @@ Block figures at the design corners are printed as stretch rows of the same run,
 | mixers_operating_point.source_margin_v | at least 0.05 V | 0.092 | 0.049 |
 | summing_node.summing_lag_30mhz_ps | | 74.1 | 80.6 |
 
-The drawn mixers core, from `signoff run signoff/mixers.toml` in the same CI run:
+The drawn mixers core, from `signoff run signoff/mixers.toml` in the same CI run (SIGNOFF PASS, about 4 minutes):
 
 | Check | Figure |
 |---|---|
@@ -107,16 +109,16 @@ the sweep and the start-up bench exceed the 10-minute aim, and that stands in `s
 
 | Bench | Simulated length | CPU time per run | Runs |
 |---|---|---|---|
-| steps | 156 ns | 1065 to 1374 s | 4 corners |
-| sweep | 276 ns | SWEEPTIME | tt |
-| supply | 68 ns | 527 to 650 s | 4 corners |
-| duty | 44 ns | 310 to 412 s | 8 seeds at tt |
-| power | 40 ns | 311 s | tt |
-| startup | 252 ns | 1434 to 1608 s, with steps of up to 10 ps | 4 corners |
-| cmfb | .op and .ac | 4 to 7 s | 4 corners |
-| frontend_supply | 68 ns, front end only | 384 to 486 s | ss_cold, ss_hot |
-| converter_chain | converter alone, 3 codes | 165 to 172 s | ss_cold, ss_hot |
-| converter_supply | converter alone | 123 to 127 s | ss_cold, ss_hot |
+| steps | 156 ns | 826 to 1030 s | 4 corners |
+| sweep | 276 ns | 1734 s | tt |
+| supply | 68 ns | 386 to 487 s | 4 corners |
+| duty | 44 ns | 237 to 327 s, one seed 684 s | 8 seeds at tt |
+| power | 40 ns | 238 s | tt |
+| startup | 252 ns | 1260 to 1393 s, with steps of up to 10 ps | 4 corners |
+| cmfb | .op and .ac | 2 to 4 s | 4 corners |
+| frontend_supply | 68 ns, front end only | 338 to 438 s | ss_cold, ss_hot |
+| converter_chain | converter alone, 3 codes | 141 to 158 s | ss_cold, ss_hot |
+| converter_supply | converter alone | 114 to 116 s | ss_cold, ss_hot |
 | summing_node, mixers_operating_point | .op and .ac | under 10 s | ss_cold, ss_hot |
 | decoder | Icarus | under 1 s | once |
 | mixers_core (signoff/mixers.toml) | extracted core, .op steps | about 45 s | 4 corners |
