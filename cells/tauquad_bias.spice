@@ -26,17 +26,17 @@ XCpgate pgate VDD cap_cmim w=20u l=20u $ 0.6 pF, holds the line to VDD through s
 XMsink_cascode cascode_gate IREF VSS VSS sg13_lv_nmos w=70.8u l=8u ng=10 ad=13.5p as=15.1p pd=85u ps=99u $ 50 uA, 4% over the 8 to 4 um ratio to centre the block currents
 XRcascode main_gate cascode_gate VSS rppd w=1u l=18u b=0 $ 5 kohm, 0.25 V at 50 uA
 XMreference_main reference_mid main_gate VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ 50 uA
-XMreference_cascode main_gate cascode_gate reference_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u
+XMreference_cascode main_gate cascode_gate reference_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ same fingers as the main device, 0.5 um for a short cascode
 
 * Block currents, sourced into each block's own diode
 XMdivider divider_mid main_gate VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ 50 uA
-XMdivider_cascode IB_DIV cascode_gate divider_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u
+XMdivider_cascode IB_DIV cascode_gate divider_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ cascode at the main device's width, holds its drain at the reference's level
 XMintegrator_i integrator_i_mid main_gate VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ad=6.1p as=6.7p pd=38u ps=42u $ 20 uA
-XMintegrator_i_cascode IB_INT_I cascode_gate integrator_i_mid VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.1p as=6.7p pd=38u ps=42u
+XMintegrator_i_cascode IB_INT_I cascode_gate integrator_i_mid VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.1p as=6.7p pd=38u ps=42u $ cascode at the main device's width, holds its drain at the reference's level
 XMintegrator_q integrator_q_mid main_gate VDD VDD sg13_lv_pmos w=32u l=1u ng=8 ad=6.1p as=6.7p pd=38u ps=42u $ 20 uA
-XMintegrator_q_cascode IB_INT_Q cascode_gate integrator_q_mid VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.1p as=6.7p pd=38u ps=42u
+XMintegrator_q_cascode IB_INT_Q cascode_gate integrator_q_mid VDD sg13_lv_pmos w=32u l=0.5u ng=8 ad=6.1p as=6.7p pd=38u ps=42u $ cascode at the main device's width, holds its drain at the reference's level
 XMconverter converter_mid main_gate VDD VDD sg13_lv_pmos w=80u l=1u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ 50 uA
-XMconverter_cascode IB_CNV cascode_gate converter_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u
+XMconverter_cascode IB_CNV cascode_gate converter_mid VDD sg13_lv_pmos w=80u l=0.5u ng=20 ad=15.2p as=16.8p pd=94u ps=106u $ cascode at the main device's width, holds its drain at the reference's level
 
 * Mixer unit-source gate line
 * Replicate the mixer unit finger (16u/2u, 8 uA) ten times, so VBU sets 8 uA per weight in the array

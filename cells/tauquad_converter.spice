@@ -10,7 +10,7 @@ XMBIAS IB IB VSS VSS sg13_lv_nmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.7u ps=1
 * density above an rppd that drops the tail target. Every stage takes its input level from it, so
 * each tail keeps its margin whatever the stage before it drops.
 XMLEVELSINK level_gate IB VSS VSS sg13_lv_nmos w=3.2u l=1u ng=1 ad=1.09p as=1.09p pd=7.1u ps=7.1u $ 20 uA
-XMLEVELDIODE level_gate level_gate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u
+XMLEVELDIODE level_gate level_gate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ 1 to 1 with the feed below
 XMLEVELFEED level level_gate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ 20 uA
 XMLEVELINPUT level level level_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ first pair's density, 20 uA/um
 * Size the drop for the ss_hot tail, whose saturation voltage is the highest. The feed runs short of
@@ -111,7 +111,7 @@ XMDUMMYP dummy drive_p quiet quiet sg13_lv_pmos w=17.92u l=0.13u ng=16 ad=2.6p a
 * Dummy load, gates of four buf_16 inputs and 20 fF of wire
 XMLOADN VSS dummy VSS VSS sg13_lv_nmos w=17.76u l=0.13u ng=8 ad=2.58p as=3.22p pd=20.1u ps=25.1u
 XMLOADP quiet dummy quiet quiet sg13_lv_pmos w=26.88u l=0.13u ng=12 ad=3.9p as=4.55p pd=30.4u ps=35.4u
-XCLOADWIRE dummy VSS cap_cmim w=3.6u l=3.6u
+XCLOADWIRE dummy VSS cap_cmim w=3.6u l=3.6u $ 20 fF, the output's wire load
 
 * Decoupling
 XCDECAP VDD VSS cap_cmim w=40u l=40u $ 2.4 pF local charge for the first stage's loads on VDD
