@@ -61,10 +61,10 @@ def run_folder():
     return Path(folder)
 
 
-def code_phases(bench, columns, periods):
-    """Phase, duty and shortest pulse of each code slot of a bench's schedule."""
+def code_phases(slots, columns, periods):
+    """Phase, duty and shortest pulse of each code slot of one transient."""
     results = []
-    for slot in stimulus.slots_of(bench):
+    for slot in slots:
         reference = stimulus.REFERENCE_NS * 1e-9
         window = phase.measure(columns["time"], columns["v(out)"], CORNER_VDD / 2, slot.window_ns * 1e-9,
                                periods, FREQUENCY, reference)
@@ -84,9 +84,12 @@ INVERTER_OUT = ("v(xdut.xconverter.sense_p)", "v(xdut.xconverter.sense_n)")
 STEPS_SAVED = ["v(out)", *SUMMING, *INVERTER_IN, *INVERTER_OUT]
 
 
-def steps_deck(folder):
-    """Write the steps deck around the netlist and header that signoff gives."""
-    slots = stimulus.slots_of("steps")
+def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0):
+    """Write a whole-circuit deck around the netlist and header that signoff gives.
+
+    With saved nodes the deck writes their waveforms to NAME.txt. Without, it keeps every
+    vector from stored_from_ns on and writes them to NAME.raw in ASCII.
+    """
     fixture = (ROOT / "tb" / "whole_circuit.inc").read_text()
     decoder = ROOT / "build" / "decoder" / "decoder_cosim.vvp"
     if not decoder.exists():
@@ -94,11 +97,20 @@ def steps_deck(folder):
 
     # Link the decoder here, because ngspice lowers the case of a path in sim_args
     link = folder / "decoder_cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(decoder)
+    if not link.is_symlink():
+        link.symlink_to(decoder)
     fixture = fixture.replace("$ROOT/build/decoder/decoder_cosim.vvp", "./decoder_cosim.vvp")
     stop = slots[-1].end_ns + 1.0
-    lines = ["* Tauquad stepped codes",
+    say(f"{name}: codes {' '.join(str(slot.code) for slot in slots)}, {stop:g} ns from the set state")
+    if saved:
+        output = [f"save {' '.join(saved)}",
+                  f"tran 2p {stop:g}n 0 5p",
+                  f"wrdata {name}.txt {' '.join(saved)}"]
+    else:
+        output = ["set filetype=ascii",
+                  f"tran 2p {stop:g}n {stored_from_ns:g}n 5p",
+                  f"write {name}.raw"]
+    lines = [f"* Tauquad {name}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'cells' / 'tauquad_analog.spice'}",
@@ -111,43 +123,84 @@ def steps_deck(folder):
              "set xtrtol=7",
              "set wr_singlescale",
              "set wr_vecnames",
-             f"save {' '.join(STEPS_SAVED)}",
-             f"tran 2p {stop:g}n 0 5p",
-             f"wrdata steps.txt {' '.join(STEPS_SAVED)}",
+             *output,
              ".endc",
              ".end"]
-    deck = folder / "steps.sp"
+    deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     return deck
+
+
+def read_last_point(path):
+    """Node voltages at the last time point of an ngspice ASCII raw file."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise BenchError(f"{path} is not an ngspice ASCII raw file") from error
+    names = [lines[start + index].split()[1] for index in range(count)]
+    types = [lines[start + index].split()[2] for index in range(count)]
+    values = [field for line in lines[values_at:] for field in line.split()]
+    if len(values) < 2 * count or len(values) % (count + 1):
+        raise BenchError(f"{path} holds {len(values)} fields, not whole points of {count} vectors")
+    last = values[-count:]
+    levels = {}
+    for name, kind, value in zip(names, types, last):
+        if kind == "voltage":
+            levels[name[2:-1] if name.startswith("v(") and name.endswith(")") else name] = float(value)
+    return levels
 
 
 FAILURES = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
                       r"interrupted due to error|Unable to open input file", re.M)
 
 
-def run_ngspice(deck, folder):
-    """Run ngspice in the run folder, and fail on any error it reports."""
-    say(f"running ngspice on {deck.name}")
+def run_ngspice(decks, folder):
+    """Run ngspice on each deck side by side in the run folder, and fail on any error reported."""
     started = time.time()
-    log = folder / f"{deck.stem}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = FAILURES.findall(text)
-    if done.returncode or bad:
-        raise BenchError(f"ngspice failed (exit {done.returncode}): {' | '.join(bad[:3])}; see {log}")
-    say(f"ngspice finished in {time.time() - started:.0f} s")
+    running = []
+    for deck in decks:
+        say(f"running ngspice on {deck.name}")
+        handle = open(folder / f"{deck.stem}.log", "w")
+        running.append((deck, handle, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                                       stderr=subprocess.STDOUT)))
+    problems = []
+    for deck, handle, process in running:
+        code = process.wait()
+        handle.close()
+        text = (folder / f"{deck.stem}.log").read_text(errors="replace")
+        bad = FAILURES.findall(text)
+        if code or bad:
+            problems.append(f"{deck.name} (exit {code}): {' | '.join(bad[:3])}")
+        say(f"ngspice finished {deck.name} after {time.time() - started:.0f} s")
+    if problems:
+        raise BenchError(f"ngspice failed on {'; '.join(problems)}; see the logs in {folder}")
+
+
+def simulate(bench, saved):
+    """Simulate each part of a bench and return its slots with their waveforms."""
+    folder = run_folder()
+    parts = stimulus.parts_of(bench)
+    names = [f"{bench}_{index + 1}" for index in range(len(parts))]
+    decks = [whole_circuit_deck(folder, name, slots, saved) for name, slots in zip(names, parts)]
+    run_ngspice(decks, folder)
+    return [(slots, read_columns(folder / f"{name}.txt", saved)) for name, slots in zip(names, parts)]
 
 
 def differential(columns, pair):
     return columns[pair[0]] - columns[pair[1]]
 
 
-def summing_phases(columns, periods):
+def summing_phases(slots, columns, periods):
     """Phase of the squared summing-node difference in each code slot, on the same windows as OUT."""
     difference = differential(columns, SUMMING)
     phases = []
-    for slot in stimulus.slots_of("steps"):
+    for slot in slots:
         window = phase.measure(columns["time"], difference, 0.0, slot.window_ns * 1e-9, periods, FREQUENCY,
                                stimulus.REFERENCE_NS * 1e-9)
         phases.append(window.phase_deg)
@@ -220,23 +273,29 @@ def offset_wander(columns, slot):
 
 
 def steps():
-    folder = run_folder()
-    deck = steps_deck(folder)
-    run_ngspice(deck, folder)
-    columns = read_columns(folder / "steps.txt", STEPS_SAVED)
-    results = code_phases("steps", columns, periods=2)
+    parts = simulate("steps", STEPS_SAVED)
+    results, node_phases = [], []
+    for slots, columns in parts:
+        results.extend(code_phases(slots, columns, periods=2))
+        node_phases.extend(summing_phases(slots, columns, periods=2))
 
-    # Unwrap the phases in schedule order against the linear law
+    # Unwrap the phases against the linear law, then take the repeated code from the last part
     codes = [code for code, _ in results]
     phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
-    first, repeated = phases[0], phases[-1]
+    repeated_slots = parts[-1][0]
+    if repeated_slots[0].code != repeated_slots[-1].code:
+        raise BenchError("the last part of the steps bench does not end on its first code")
+    first, repeated = phases[-len(repeated_slots)], phases[-1]
     repeat_gap = (repeated - first + 180.0) % 360.0 - 180.0
-    measured = dict(zip(codes[:-1], phases[:-1]))
+    measured = {}
+    for code, value in zip(codes[:-1], phases[:-1]):
+        measured.setdefault(code, value)
+    listed = list(measured)
 
     # Print each phase and the figures
-    for code in codes[:-1]:
+    for code in listed:
         figure(f"phase_code_{code}_deg", measured[code])
-    error_values = phase.errors(codes[:-1], phases[:-1])
+    error_values = phase.errors(listed, [measured[code] for code in listed])
     low, high = phase.duty_extremes([window.duty_pct for _, window in results])
     figure("min_step_deg", phase.smallest_step([measured[code] for code in STEPS_MONOTONIC]))
     figure("error_max_deg", phase.largest_error(error_values))
@@ -248,28 +307,33 @@ def steps():
     figure("drift_max_deg", max(abs(window.drift_deg) for _, window in results))
 
     # Split the error between the summing node and the chain after it
-    at_node = phase.unwrap(codes, summing_phases(columns, periods=2))
-    node_errors = phase.errors(codes[:-1], at_node[:-1])
+    at_node = phase.unwrap(codes, node_phases)
+    node_measured = {}
+    for code, value in zip(codes[:-1], at_node[:-1]):
+        node_measured.setdefault(code, value)
+    node_errors = phase.errors(listed, [node_measured[code] for code in listed])
     chain_errors = [a - b for a, b in zip(error_values, node_errors)]
     chain_errors = [e - float(np.mean(chain_errors)) for e in chain_errors]
-    for code, node_error, chain_error in zip(codes[:-1], node_errors, chain_errors):
+    for code, node_error, chain_error in zip(listed, node_errors, chain_errors):
         say(f"code {code:3d}: summing node error {node_error:+7.3f} deg, chain error {chain_error:+7.3f} deg")
     figure("sum_error_max_deg", phase.largest_error(node_errors))
     figure("chain_error_max_deg", phase.largest_error(chain_errors))
 
     # Take the decision at the inverters
-    slopes, delays = zip(*(decision(columns, slot, periods=2) for slot in stimulus.slots_of("steps")))
+    decisions = [decision(columns, slot, periods=2) for slots, columns in parts for slot in slots]
+    slopes, delays = zip(*decisions)
     figure("inverter_slope_mv_per_ps", min(slopes))
     figure("inverter_delay_ps", max(delays))
-    changes = stimulus.slots_of("steps")[1:]
-    figure("inverter_bias_settle_ns", max(bias_settle(columns, slot) for slot in changes))
-    figure("inverter_offset_wander_mv", max(offset_wander(columns, slot) for slot in changes))
+    figure("inverter_bias_settle_ns", max(bias_settle(columns, slot) for slots, columns in parts
+                                          for slot in slots[1:]))
+    figure("inverter_offset_wander_mv", max(offset_wander(columns, slot) for slots, columns in parts
+                                            for slot in slots[1:]))
 
 
-# Deck benches with a post script
 def sweep():
-    columns = read_columns(run_folder() / "sweep.txt", ["v(out)"])
-    results = code_phases("sweep", columns, periods=2)
+    results = []
+    for slots, columns in simulate("sweep", ["v(out)"]):
+        results.extend(code_phases(slots, columns, periods=2))
     codes = [code for code, _ in results]
     phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
     for code, value in zip(codes, phases):
@@ -277,9 +341,28 @@ def sweep():
     figure("error_max_deg", phase.largest_error(phase.errors(codes, phases)))
 
 
+def settle():
+    """Run the whole circuit at code 0 and keep every node of the macro at the last time point.
+
+    The set-state generator (python3 -m tauquad.state) reads these levels at each corner.
+    """
+    folder = run_folder()
+    slots = stimulus.slots_of("settle")
+    stop = slots[-1].end_ns + 1.0
+    deck = whole_circuit_deck(folder, "settle", slots, stored_from_ns=stop - 0.05)
+    run_ngspice([deck], folder)
+    levels = read_last_point(folder / "settle.raw")
+    inside = {name: value for name, value in levels.items() if name.startswith("xdut.") and "#" not in name}
+    if not inside:
+        raise BenchError("the settled run holds no node of the macro")
+    figure("nodes", len(inside))
+    figure("settled_ns", stop)
+
+
+# Deck benches with a post script
 def duty():
     columns = read_columns(run_folder() / "duty.txt", ["v(out)"])
-    results = code_phases("duty", columns, periods=4)
+    results = code_phases(stimulus.slots_of("duty"), columns, periods=4)
     for code, window in results:
         figure(f"duty_code_{code}_pct", window.duty_pct)
     figure("deviation_max_pct", max(abs(window.duty_pct - 50.0) for _, window in results))
@@ -346,7 +429,7 @@ def startup():
     figure("settle_ns", (last_bad - ramp_end) * 1e9)
 
 
-BENCHES = {"steps": steps, "sweep": sweep, "duty": duty, "supply": supply, "startup": startup}
+BENCHES = {"steps": steps, "sweep": sweep, "settle": settle, "duty": duty, "supply": supply, "startup": startup}
 
 
 def main():

@@ -60,18 +60,38 @@ def code_sources(slots, name="code"):
 
 
 BENCHES = {
-    "steps": dict(codes=[0, 3, 4, 16, 32, 48, 62, 63, 64, 65, 80, 96, 128, 160, 192, 224, 0], slot_ns=8, settle_ns=20,
+    "steps": dict(parts=[[0, 3, 4, 16, 32, 48, 62, 63, 64], [0, 65, 80, 96, 128, 160, 192, 224, 0]], slot_ns=8,
+                  settle_ns=20, window_delay_ns=4.3),
+    "sweep": dict(parts=[list(range(0, 128, 8)), list(range(128, 256, 8))], slot_ns=8, settle_ns=20,
                   window_delay_ns=4.3),
-    "sweep": dict(codes=list(range(0, 256, 8)), slot_ns=8, settle_ns=20, window_delay_ns=4.3),
     "supply": dict(codes=[0, 32], slot_ns=24, settle_ns=20),
     "duty": dict(codes=[0, 32], slot_ns=12, settle_ns=20, window_delay_ns=6.3),
     "power": dict(codes=[32], slot_ns=20, settle_ns=20),
     "startup": dict(codes=[0], slot_ns=232, settle_ns=20),
+    "settle": dict(codes=[0], slot_ns=60, settle_ns=20),
 }
+
+# Deck benches, whose code sources are committed as tb/BENCH_codes.inc
+DECK_BENCHES = ["supply", "duty", "power", "startup"]
+
+
+def parts_of(bench):
+    """Slot lists of a bench, one list for each transient.
+
+    A command bench may split its codes into parts, each simulated from the set state in its
+    own ngspice run beside the others, so that no run outlasts the time allowed to one.
+    """
+    settings = dict(BENCHES[bench])
+    parts = settings.pop("parts", None) or [settings.pop("codes")]
+    return [schedule(codes, **settings) for codes in parts]
 
 
 def slots_of(bench):
-    return schedule(**BENCHES[bench])
+    """Slots of a bench simulated in one transient."""
+    parts = parts_of(bench)
+    if len(parts) != 1:
+        raise ValueError(f"the {bench} bench runs {len(parts)} transients")
+    return parts[0]
 
 
 def write(bench, folder):
@@ -89,7 +109,7 @@ def main():
     parser = argparse.ArgumentParser(description="Write the code sources of the deck benches.")
     parser.add_argument("folder", nargs="?", default="tb")
     arguments = parser.parse_args()
-    for bench in BENCHES:
+    for bench in DECK_BENCHES:
         print(f"stimulus: writing {write(bench, arguments.folder)}")
 
 

@@ -9,7 +9,7 @@ from tauquad import stimulus
 ROOT = Path(__file__).resolve().parent.parent
 
 
-@pytest.mark.parametrize("bench", sorted(stimulus.BENCHES))
+@pytest.mark.parametrize("bench", sorted(stimulus.DECK_BENCHES))
 def test_committed_sources_match_the_generator(bench, tmp_path):
     written = stimulus.write(bench, tmp_path).read_text().splitlines()
     committed = (ROOT / "tb" / f"{bench}_codes.inc").read_text().splitlines()
@@ -19,17 +19,27 @@ def test_committed_sources_match_the_generator(bench, tmp_path):
 
 @pytest.mark.parametrize("bench", sorted(stimulus.BENCHES))
 def test_windows_close_before_the_next_code(bench):
-    slots = stimulus.slots_of(bench)
-    for slot, following in zip(slots, slots[1:]):
-        assert slot.registered_ns < slot.window_ns < slot.end_ns <= following.registered_ns
+    for slots in stimulus.parts_of(bench):
+        for slot, following in zip(slots, slots[1:]):
+            assert slot.registered_ns < slot.window_ns < slot.end_ns <= following.registered_ns
 
 
 def test_steps_reach_codes_three_and_four_and_repeat_code_zero():
-    codes = [slot.code for slot in stimulus.slots_of("steps")]
-    assert codes[0] == codes[-1] == 0
-    assert codes.index(4) == codes.index(3) + 1
-    for code in (0, 16, 32, 48, 62, 63, 64, 65, 80):
-        assert code in codes
+    parts = [[slot.code for slot in slots] for slots in stimulus.parts_of("steps")]
+    assert parts[-1][0] == parts[-1][-1] == 0
+    assert any(4 in codes and codes.index(4) == codes.index(3) + 1 for codes in parts if 3 in codes)
+    for code in (0, 16, 32, 48, 62, 63, 64, 65, 80, 96, 128, 160, 192, 224):
+        assert any(code in codes for codes in parts)
+
+
+def test_sweep_takes_every_eighth_code_once():
+    codes = [slot.code for slots in stimulus.parts_of("sweep") for slot in slots]
+    assert sorted(codes) == list(range(0, 256, 8))
+
+
+def test_deck_bench_runs_one_transient():
+    with pytest.raises(ValueError):
+        stimulus.slots_of("steps")
 
 
 def test_code_sources_follow_the_bits():

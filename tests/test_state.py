@@ -1,0 +1,41 @@
+"""Set state tests"""
+
+from pathlib import Path
+
+import pytest
+
+from tauquad import bench, state
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_last_point_holds_every_node_voltage():
+    levels = bench.read_last_point(CASES / "settled.raw")
+    assert set(levels) == {"xdut.a", "xdut.b"}
+    assert levels["xdut.a"] == pytest.approx(1.0)
+    # An RC of 1 ns charged from 0 to 1 V over 2 ns of ramp and 1 ns flat
+    assert 0.85 < levels["xdut.b"] < 1.0
+
+
+def test_garbled_raw_file_is_refused(tmp_path):
+    garbled = tmp_path / "garbled.raw"
+    text = (CASES / "settled.raw").read_text().splitlines()
+    garbled.write_text("\n".join(text[:-2]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_last_point(garbled)
+
+
+def test_missing_raw_file_is_refused(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_last_point(tmp_path / "absent.raw")
+
+
+def test_set_state_picks_each_corner_and_keeps_common_nodes(tmp_path):
+    levels = {corner: {"xdut.a": index + 0.1, "xdut.b": 0.5} for index, corner in enumerate(state.CORNERS)}
+    levels["tt"]["xdut.only_tt"] = 0.3
+    target = tmp_path / "initial_state.inc"
+    state.write(levels, target)
+    lines = [line for line in target.read_text().splitlines() if line.startswith(".ic")]
+    assert len(lines) == 2
+    assert lines[0] == (".ic v(xdut.a)={(vdd < 1.14 ? (set_state_hot ? 2.10000 : 1.10000) : "
+                        "(vdd > 1.26 ? 3.10000 : 0.10000))}")
