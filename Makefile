@@ -39,7 +39,7 @@ crossed:
 	signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_cold_wcs -j $(JOBS) --out build/work/crossed
 
 # Build from source, run the tests and the whole sign-off, then print what is open
-test: rtl layout
+test: rtl extracted
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/mixers.toml -j $(JOBS); mixers=$$?; \
 	signoff run signoff/tauquad.toml -j $(JOBS); whole=$$?; \
@@ -66,8 +66,9 @@ layout:
 layout-picture: layout
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/tauquad_mixers.gds build/layout/tauquad_mixers.png
 
-# Extract the core and merge its fingers, so the whole circuit simulates about one device a slice function
-# Magic writes one device per gate finger, which made the whole-circuit benches about twelve times slower.
+# Extract the core and reduce it for the whole circuit, which simulates the reduced netlist
+# Magic writes one device per gate finger, which made the whole-circuit benches about twelve times slower,
+# and its couplings between nets that share no device made them 1.4 times slower.
 extracted: layout
 	signoff extract signoff/mixers.toml tauquad_mixers
-	$(PYTHON) -m tauquad.extraction build/extracted/tauquad_mixers.spice build/extracted/tauquad_mixers_merged.spice
+	$(PYTHON) -m tauquad.extraction --schematic cells/tauquad_mixers.spice build/extracted/tauquad_mixers.spice build/extracted/tauquad_mixers_merged.spice

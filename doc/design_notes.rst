@@ -442,3 +442,94 @@ A plain operating point of the extracted core stalled in gmin stepping for more 
 at ff_cold, and a supply sweep from zero stalled at its first point at tt (``tb/mixers_core.sp``,
 extracted). The bench now sets ``gminsteps=0``, so that ngspice goes straight to source stepping,
 and each corner takes about 85 s.
+
+Extracted core in the whole circuit
+-----------------------------------
+
+With its fingers merged, the extracted mixers core still made the whole-circuit power bench 1.42
+times slower than the schematic, 392 s against 275 s of CPU at tt, run side by side. It had the
+schematic's 398 devices and 227 nodes, and a 15 ns copy of the power deck with ``rusage all``
+took the same 3602 accepted and 247 rejected time points and about 12450 iterations on either
+netlist. Device evaluation cost the same. The difference lay in the matrix. Magic's 2744
+capacitors held 2518 couplings between signal nets, and 1780 of them joined nets that no device
+joins, 292 of those between the steer nodes of I and Q slices with up to 55 fF each. They raised
+the circuit matrix from 11824 to 16280 entries and its fill-in from 2400 to 9216, so factoring
+took 29.7 s against 6.7 s and solving 5.0 s against 1.5 s.
+
+``make extracted`` now reduces the netlist further (``tauquad/extraction.py``). You get the
+following steps.
+
+* Parallel devices with the same terminals and exactly the same length become one device. Its
+  junction areas and perimeters follow the kit's finger rules, with the measured smaller side
+  inner, and the drain inner where both sides measure the same. Only the steer side of the
+  weight-2, weight-4 and weight-8 unit sources changes, from Magic's 10.9, 21.8 and 33.9 um2 to
+  6.1, 17.0 and 29.1 um2, because the drawn sources do not share their steer diffusions as the
+  kit's rule assumes. The summing lag below did not move.
+* Each merged device takes its schematic path and drain side, such as ``xi3.xsource``, so the
+  schematic's device probes, for example in ``tb/blocks/mixers_operating_point.sp``, reach it.
+* Series resistor pieces are joined through inner nodes that nothing else touches. The C-only
+  extraction has none.
+* Couplings to VDD, VSS and VBU go to ground at their other end.
+* A coupling between two nets that share no device becomes one capacitor to ground at each end,
+  unless both nets are input lines, array buses or summing outputs (``IN_*``, ``array_*``,
+  ``SUM_*``). This splits 1133 fF and keeps 594 couplings.
+* Capacitors under 0.05 fF are dropped. None was left after the steps above, so 0 fF was dropped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Devices
+     - Nodes
+     - Capacitors
+     - Couplings off VSS
+     - Capacitance (fF)
+   * - Magic's extraction
+     - 2324
+     - 227
+     - 2744
+     - 2518
+     - 5261
+   * - fingers merged
+     - 398
+     - 227
+     - 2744
+     - 2518
+     - 5261
+   * - reduced
+     - 398
+     - 227
+     - 820
+     - 594
+     - 6394
+
+The split couplings count at both ends, so the reduced netlist holds more capacitance than
+Magic's. signoff matches it to the schematic before each run. The 15 ns copy then took 105 s
+against 110 s on the schematic, with 12576 matrix entries and 1666 fill-ins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Power bench at tt
+     - CPU (s)
+     - Power (mW)
+   * - schematic
+     - 228
+     - 7.676
+   * - extracted, fingers merged
+     - 392
+     - 7.680
+   * - extracted, reduced
+     - 245
+     - 7.686
+
+The schematic and the reduced core ran side by side (``signoff sim signoff/tauquad.toml power
+--corner tt``). The reduced core's 245 s include about 20 s in which signoff extracts the layout
+and matches the netlist, so the simulation itself ran within 1% of the schematic's. The fingers
+merged core ran beside the first schematic run, which took 275 s. Every whole-circuit row now runs
+on the reduced core.
+
+The summing node lags 100.1 ps at 30 MHz at ss_hot on the extracted core, with or without the
+split, against 80.6 ps on the schematic (``summing_node`` at ss_hot). The operating point at
+ss_hot is the schematic's to the last digit: the unit source keeps 48.9 mV, the input device
+47.1 mV and the cascode 51.4 mV above saturation (``mixers_operating_point``, extracted core).

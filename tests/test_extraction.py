@@ -1,44 +1,251 @@
-"""Finger merge tests"""
+"""Extraction reduction tests"""
 
 import pytest
 
-from tauquad.extraction import ExtractionError, merge
+from tauquad.extraction import ExtractionError, finger_junctions, merge
 
-HEADER = ".subckt core A B G VSS\n"
+HEADER = ".subckt core A B G VDD VSS VBU\n"
 FOOTER = ".ends core\n"
 
 
+def devices(text, start="XM"):
+    """The MOS lines of a netlist."""
+    return [line for line in text.splitlines() if line.startswith(start)]
+
+
+def capacitors(text):
+    """The capacitors of a netlist, from the unordered pair of nets to the value."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            words = line.split()
+            found[frozenset(words[1:3])] = float(words[3])
+    return found
+
+
 def test_parallel_fingers_add_up():
-    # Two fingers, the second with drain and source swapped
+    # Merge two fingers, the second with drain and source swapped
     text = HEADER + (
         "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=3p ps=4u w=6u l=2u pre_layout=0\n"
         "X1 B G A VSS sg13_lv_nmos ad=5p pd=6u as=7p ps=8u w=6u l=2u pre_layout=0\n"
         "C0 A VSS 1f\n") + FOOTER
-    merged, before, after, dropped = merge(text)
+    merged, counts = merge(text)
     print(merged)
-    assert (before, after, dropped) == (2, 1, 0)
-    device = [line for line in merged.splitlines() if line.startswith("XM")][0]
+    assert (counts["fingers"], counts["devices"], counts["dummies"]) == (2, 1, 0)
+    device = devices(merged)[0]
     assert "w=12u" in device and "ng=2" in device
-    assert "ad=8p" in device and "as=8p" in device
-    assert "pd=10u" in device and "ps=10u" in device
     assert "pre_layout=0" in device
-    assert "C0 A VSS 1f" in merged
+    assert capacitors(merged) == {frozenset(("A", "VSS")): 1e-15}
+
+
+def test_merged_junctions_follow_the_kit():
+    # Merge eight 1 um fingers into the kit's eight-finger device
+    lines = "".join(
+        f"X{index} A G B VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.3p ps=2u w=1u l=0.13u\n"
+        for index in range(8))
+    merged, _ = merge(HEADER + lines + FOOTER)
+    device = devices(merged)[0]
+    print(device)
+    assert "ad=1.52p" in device and "pd=11.04u" in device
+    assert "as=1.82p" in device and "ps=13.64u" in device
+
+
+def test_inner_side_follows_the_measured_areas():
+    # Keep the smaller measured side inner when it is the source
+    lines = "".join(
+        f"X{index} A G B VSS sg13_lv_nmos ad=0.3p pd=2u as=0.19p ps=1.38u w=1u l=0.13u\n"
+        for index in range(8))
+    merged, _ = merge(HEADER + lines + FOOTER)
+    device = devices(merged)[0]
+    assert "as=1.52p" in device and "ad=1.82p" in device
+
+
+def test_odd_finger_count_is_symmetric():
+    outer_area, outer_perimeter, inner_area, inner_perimeter = finger_junctions(3e-6, 3)
+    assert outer_area == pytest.approx(inner_area)
+    assert outer_perimeter == pytest.approx(inner_perimeter)
+    assert outer_area == pytest.approx(1e-6 * (0.34e-6 + 0.38e-6))
 
 
 def test_different_lengths_stay_apart():
     text = HEADER + (
         "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=0.13u\n"
         "X1 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=0.5u\n") + FOOTER
-    _, before, after, _ = merge(text)
-    assert (before, after) == (2, 2)
+    _, counts = merge(text)
+    assert (counts["fingers"], counts["devices"]) == (2, 2)
+
+
+def test_near_lengths_stay_apart():
+    # Merge only exactly equal lengths
+    text = HEADER + (
+        "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=0.13u\n"
+        "X1 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=0.1304u\n") + FOOTER
+    _, counts = merge(text)
+    assert counts["devices"] == 2
 
 
 def test_shorted_dummy_is_dropped():
     text = HEADER + (
         "X0 VSS VSS VSS VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
         "X1 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n") + FOOTER
-    _, before, after, dropped = merge(text)
-    assert (before, after, dropped) == (2, 1, 1)
+    _, counts = merge(text)
+    assert (counts["fingers"], counts["devices"], counts["dummies"]) == (2, 1, 1)
+
+
+def test_series_resistors_are_joined():
+    # Join three pieces through two inner nodes, and share out the inner node's capacitor
+    text = HEADER + (
+        "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "R0 A n1 10\n"
+        "R1 n1 n2 20\n"
+        "R2 n2 G 30\n"
+        "C0 n1 VSS 2f\n") + FOOTER
+    merged, counts = merge(text)
+    print(merged)
+    resistors = [line.split() for line in merged.splitlines() if line.startswith("R")]
+    assert (counts["resistors_before"], counts["resistors"]) == (3, 1)
+    assert set(resistors[0][1:3]) == {"A", "G"} and float(resistors[0][3]) == pytest.approx(60)
+    found = capacitors(merged)
+    assert found[frozenset(("A", "VSS"))] == pytest.approx(1e-15)
+    assert found[frozenset(("G", "VSS"))] == pytest.approx(1e-15)
+
+
+def test_branching_resistors_stay():
+    # Keep a node that three pieces meet at
+    text = HEADER + (
+        "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "R0 A n1 10\n"
+        "R1 n1 B 20\n"
+        "R2 n1 G 30\n") + FOOTER
+    _, counts = merge(text)
+    assert counts["resistors"] == 3
+
+
+def test_device_between_resistors_stays():
+    # Keep a node that a device touches
+    text = HEADER + (
+        "X0 A G n1 VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "R0 B n1 10\n"
+        "R1 n1 n2 20\n"
+        "R2 n2 G 30\n") + FOOTER
+    merged, counts = merge(text)
+    print(merged)
+    assert counts["resistors"] == 2
+    assert any(line.split()[1:4] == ["n1", "G", "50"] for line in merged.splitlines() if line.startswith("R"))
+
+
+def test_port_between_resistors_stays():
+    text = HEADER + (
+        "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "R0 A B 10\n"
+        "R1 B G 20\n") + FOOTER
+    _, counts = merge(text)
+    assert counts["resistors"] == 2
+
+
+def test_quiet_couplings_go_to_ground():
+    # Ground the couplings to VDD and VBU and add them to the ground capacitor
+    text = HEADER + (
+        "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "C0 A VSS 1f\n"
+        "C1 A VDD 2f\n"
+        "C2 VBU A 3f\n"
+        "C3 A B 4f\n"
+        "C4 VBU VSS 5f\n") + FOOTER
+    merged, counts = merge(text)
+    print(merged)
+    found = capacitors(merged)
+    assert found[frozenset(("A", "VSS"))] == pytest.approx(6e-15)
+    assert found[frozenset(("A", "B"))] == pytest.approx(4e-15)
+    assert found[frozenset(("VBU", "VSS"))] == pytest.approx(5e-15)
+    assert counts["capacitance"] == pytest.approx(counts["capacitance_before"])
+
+
+def test_smallest_capacitors_are_dropped_and_counted():
+    text = HEADER + (
+        "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "C0 A B 0.01f\n"
+        "C1 A VSS 1f\n") + FOOTER
+    merged, counts = merge(text, smallest=0.05e-15)
+    assert frozenset(("A", "B")) not in capacitors(merged)
+    assert counts["capacitance_dropped"] == pytest.approx(0.01e-15)
+
+
+def test_small_couplings_to_quiet_nets_add_up_before_the_cut():
+    # Keep small pieces that together make a capacitor worth keeping
+    text = HEADER + (
+        "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "C0 A VDD 0.03f\n"
+        "C1 A VSS 0.03f\n") + FOOTER
+    merged, counts = merge(text, smallest=0.05e-15)
+    assert capacitors(merged)[frozenset(("A", "VSS"))] == pytest.approx(0.06e-15)
+    assert counts["capacitance_dropped"] == 0
+
+
+def test_far_couplings_split_to_ground():
+    # Split a coupling between nets that share no device, keep one across a device
+    text = HEADER + (
+        "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "X1 D G E VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "C0 A D 2f\n"
+        "C1 A B 3f\n"
+        "C2 D VSS 1f\n") + FOOTER
+    merged, counts = merge(text, signal=["IN_.*"])
+    print(merged)
+    found = capacitors(merged)
+    assert frozenset(("A", "D")) not in found
+    assert found[frozenset(("A", "VSS"))] == pytest.approx(2e-15)
+    assert found[frozenset(("D", "VSS"))] == pytest.approx(3e-15)
+    assert found[frozenset(("A", "B"))] == pytest.approx(3e-15)
+    assert counts["capacitance_split"] == pytest.approx(2e-15)
+
+
+def test_signal_couplings_stay():
+    # Keep a coupling between two signal nets even where no device joins them
+    text = ".subckt core IN_P IN_N G VSS\n" + (
+        "X0 IN_P G A VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "X1 IN_N G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "C0 IN_P IN_N 2f\n"
+        "C1 A B 1f\n") + ".ends core\n"
+    merged, counts = merge(text, signal=["IN_.*"])
+    found = capacitors(merged)
+    assert found[frozenset(("IN_P", "IN_N"))] == pytest.approx(2e-15)
+    assert frozenset(("A", "B")) not in found
+    assert counts["capacitance_split"] == pytest.approx(1e-15)
+
+
+SCHEMATIC = """* Two-level schematic
+.subckt unit IN OUT G VSS weight=1
+XSOURCE OUT G TAIL VSS sg13_lv_nmos w={weight*1u} l=2u ng={weight}    ; a comment, with words
+XINPUT TAIL IN VSS VSS sg13_lv_nmos w=1u l=2u
++ ng=1
+.ends unit
+.subckt core A B G VDD VSS VBU
+XU0 A B G VSS unit weight=2
+.ends core
+"""
+
+
+def test_devices_take_schematic_names_and_sides():
+    # Name each merged device by its schematic path and turn it as the schematic has it
+    text = HEADER + (
+        "X0 xu0_tail G B VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.3p ps=2u w=1u l=2u\n"
+        "X1 xu0_tail G B VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.3p ps=2u w=1u l=2u\n"
+        "X2 VSS A xu0_tail VSS sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=2u\n") + FOOTER
+    merged, counts = merge(text, schematic=SCHEMATIC)
+    print(merged)
+    lines = {line.split()[0]: line.split() for line in devices(merged, "x")}
+    assert counts["named"] == 2
+    assert lines["xu0.xsource"][1:4] == ["B", "G", "xu0_tail"]
+    assert "as=0.38p" in lines["xu0.xsource"] and "ad=0.68p" in lines["xu0.xsource"]
+    assert lines["xu0.xinput"][1:4] == ["xu0_tail", "A", "VSS"]
+
+
+def test_unmatched_devices_keep_numbers():
+    text = HEADER + "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n" + FOOTER
+    merged, counts = merge(text, schematic=SCHEMATIC)
+    assert counts["named"] == 0
+    assert devices(merged)[0].startswith("XM0 ")
 
 
 def test_garbled_size_fails():
