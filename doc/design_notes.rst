@@ -533,3 +533,6 @@ The summing node lags 100.1 ps at 30 MHz at ss_hot on the extracted core, with o
 split, against 80.6 ps on the schematic (``summing_node`` at ss_hot). The operating point at
 ss_hot is the schematic's to the last digit: the unit source keeps 48.9 mV, the input device
 47.1 mV and the cascode 51.4 mV above saturation (``mixers_operating_point``, extracted core).
+At tt the converter's lag spread over codes 16 to 48 is 2.99 deg on the extracted core against
+3.10 deg on the schematic (``converter_chain`` at tt). The summing lag and the margins were run
+at ss_hot only, and the lag spread at tt only.
