@@ -450,8 +450,8 @@ With its fingers merged, the extracted mixers core still made the whole-circuit 
 times slower than the schematic, 392 s against 275 s of CPU at tt, run side by side. It had the
 schematic's 398 devices and 227 nodes, and a 15 ns copy of the power deck with ``rusage all``
 took the same 3602 accepted and 247 rejected time points and about 12450 iterations on either
-netlist. Device evaluation cost the same. The difference lay in the matrix. Magic's 2744
-capacitors held 2518 couplings between signal nets, and 1780 of them joined nets that no device
+netlist. Device evaluation cost the same. The difference lay in the matrix. Of Magic's 2744
+capacitors, 2518 coupled two nets other than VSS, and 1780 joined signal nets that no device
 joins, 292 of those between the steer nodes of I and Q slices with up to 55 fF each. They raised
 the circuit matrix from 11824 to 16280 entries and its fill-in from 2400 to 9216, so factoring
 took 29.7 s against 6.7 s and solving 5.0 s against 1.5 s.
