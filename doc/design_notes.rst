@@ -317,6 +317,14 @@ deck. The repeat gap fell to 0.146 deg at ss_cold and 0.311 deg at ss_hot (steps
 converter), still over 0.1 deg. The set state does not hold the converter's new coupling nodes, so
 those settle from the operating point.
 
+The set state now holds every node of the macro. ``python3 -m tauquad.state`` runs the whole
+circuit at code 0 for 80 ns at each corner (``settle`` bench), takes every node voltage at the
+last time point, a whole number of clock, divider and update periods after the start, and writes
+one ``.ic`` a node. A bench then starts on the settled waveform and needs 12 ns instead of 20 ns
+before its first code. At t = 0 the decoder's bridges still start from 0 V and reach the
+code-0 segment levels 50 ps later, which disturbs the converter's couplings. After a tt snapshot
+the output phase still drifted by 0.065 deg over the first 13 ns (steps at tt, two parts).
+
 Simulation time
 ---------------
 
@@ -344,6 +352,19 @@ The whole circuit with the extracted mixers core ran 1.37 times slower than on t
 bench at tt, side by side). At that cost the sweep and the start-up bench come close to signoff's
 30-minute stop on this machine, so the whole-circuit rows still run on the schematic, and the
 extracted core is judged in its own configuration.
+
+A reltol of 1e-3 with steps of up to 10 ps ran the stepped bench in 574 s at tt and 598 s at
+ss_cold, against 1075 s and 1036 s at 1e-4 and 5 ps, but moved the stepped phases by up to
+0.11 deg at tt and 0.10 deg at ss_cold once a common offset was removed, and one window at tt
+drifted by 0.159 deg, so the bench refused its figures (steps at tt and ss_cold, both settings,
+first converter). The repeat row needs 0.1 deg, so the stepped, sweep, supply and duty benches
+keep 1e-4 and 5 ps. The start-up bench, which judges edges to 1 deg, and the power bench, which
+averages current, take 1e-3. At ss_hot the start-up bench then ran 253 ns in 559 s.
+
+Since no solver setting brings a 156 ns stepped run within 10 minutes, the command benches now
+split their codes into parts, each a transient of its own from the set state, and run the parts
+side by side. The stepped bench in two parts from a set state of every node (below) gave phases
+within 0.08 deg of the single run at tt, offset removed, in 502 s a part.
 
 Planted faults
 --------------

@@ -84,7 +84,7 @@ INVERTER_OUT = ("v(xdut.xconverter.sense_p)", "v(xdut.xconverter.sense_n)")
 STEPS_SAVED = ["v(out)", *SUMMING, *INVERTER_IN, *INVERTER_OUT]
 
 
-def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0):
+def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0, supply="{vdd}"):
     """Write a whole-circuit deck around the netlist and header that signoff gives.
 
     With saved nodes the deck writes their waveforms to NAME.txt. Without, it keeps every
@@ -117,7 +117,7 @@ def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0):
              fixture,
              (ROOT / "tb" / "initial_state.inc").read_text(),
              *stimulus.code_sources(slots),
-             "vsupply vdd_pad 0 {vdd}",
+             f"vsupply vdd_pad 0 {supply}",
              ".control",
              "set num_threads=1",
              "set xtrtol=7",
@@ -182,12 +182,12 @@ def run_ngspice(decks, folder):
         raise BenchError(f"ngspice failed on {'; '.join(problems)}; see the logs in {folder}")
 
 
-def simulate(bench, saved):
+def simulate(bench, saved, supply="{vdd}"):
     """Simulate each part of a bench and return its slots with their waveforms."""
     folder = run_folder()
     parts = stimulus.parts_of(bench)
     names = [f"{bench}_{index + 1}" for index in range(len(parts))]
-    decks = [whole_circuit_deck(folder, name, slots, saved) for name, slots in zip(names, parts)]
+    decks = [whole_circuit_deck(folder, name, slots, saved, supply=supply) for name, slots in zip(names, parts)]
     run_ngspice(decks, folder)
     return [(slots, read_columns(folder / f"{name}.txt", saved)) for name, slots in zip(names, parts)]
 
@@ -382,18 +382,19 @@ def edge_deviation(edges, start, stop):
 
 
 def supply():
-    columns = read_columns(run_folder() / "supply.txt", ["v(out)"])
-    rising, falling = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
+    # Ripple the supply by 20 mV pp at 100 MHz from the start of each part
     worst = 0.0
-    for slot in stimulus.slots_of("supply"):
-        # Fit over two ripple periods at 100 MHz and more
-        start, stop = (slot.window_ns + 1.0) * 1e-9, slot.end_ns * 1e-9
-        if stop - start < 20e-9:
-            raise BenchError("the supply window is shorter than two ripple periods")
-        for name, edges in (("rising", rising), ("falling", falling)):
-            value = edge_deviation(edges, start, stop)
-            figure(f"edge_pp_{name}_code_{slot.code}_ps", value)
-            worst = max(worst, value)
+    for slots, columns in simulate("supply", ["v(out)"], supply="sin({vdd} 10m 100meg)"):
+        rising, falling = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
+        for slot in slots:
+            # Fit over two ripple periods at 100 MHz and more
+            start, stop = (slot.window_ns + 1.0) * 1e-9, slot.end_ns * 1e-9
+            if stop - start < 20e-9:
+                raise BenchError("the supply window is shorter than two ripple periods")
+            for name, edges in (("rising", rising), ("falling", falling)):
+                value = edge_deviation(edges, start, stop)
+                figure(f"edge_pp_{name}_code_{slot.code}_ps", value)
+                worst = max(worst, value)
     figure("edge_pp_ps", worst)
 
 

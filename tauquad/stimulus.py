@@ -60,19 +60,19 @@ def code_sources(slots, name="code"):
 
 
 BENCHES = {
-    "steps": dict(parts=[[0, 3, 4, 16, 32, 48, 62, 63, 64], [0, 65, 80, 96, 128, 160, 192, 224, 0]], slot_ns=8,
-                  settle_ns=20, window_delay_ns=4.3),
-    "sweep": dict(parts=[list(range(0, 128, 8)), list(range(128, 256, 8))], slot_ns=8, settle_ns=20,
-                  window_delay_ns=4.3),
-    "supply": dict(codes=[0, 32], slot_ns=24, settle_ns=20),
-    "duty": dict(codes=[0, 32], slot_ns=12, settle_ns=20, window_delay_ns=6.3),
-    "power": dict(codes=[32], slot_ns=20, settle_ns=20),
+    "steps": dict(parts=[[0, 3, 4, 16, 32, 48], [48, 62, 63, 64, 65, 80], [0, 96, 128, 160, 192, 224, 0]],
+                  slot_ns=8, settle_ns=12, window_delay_ns=4.3),
+    "sweep": dict(parts=[list(range(0, 64, 8)), list(range(56, 128, 8)), list(range(120, 192, 8)),
+                         list(range(184, 256, 8))], slot_ns=8, settle_ns=12, window_delay_ns=4.3),
+    "supply": dict(parts=[[0], [32]], slot_ns=24, settle_ns=12),
+    "duty": dict(codes=[0, 32], slot_ns=12, settle_ns=12, window_delay_ns=6.3),
+    "power": dict(codes=[32], slot_ns=16, settle_ns=12),
     "startup": dict(codes=[0], slot_ns=232, settle_ns=20),
     "settle": dict(codes=[0], slot_ns=60, settle_ns=20),
 }
 
 # Deck benches, whose code sources are committed as tb/BENCH_codes.inc
-DECK_BENCHES = ["supply", "duty", "power", "startup"]
+DECK_BENCHES = ["duty", "power", "startup"]
 
 
 def parts_of(bench):

@@ -14,8 +14,8 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(out)
-* Run 20 ns to settle, then codes 0 and 32 for 12 ns each
-tran 2p 45n 0 5p
+* Run 12 ns from the set state, then codes 0 and 32 for 12 ns each
+tran 2p 36n 0 5p
 wrdata duty.txt v(out)
 .endc
 .end

@@ -4,6 +4,11 @@ Tauquad supply power
 .include $ROOT/tb/initial_state.inc
 .include $ROOT/tb/power_codes.inc
 
+* Solver
+* Relax reltol to 1e-3 with 10 ps steps, because the row averages current over ten cycles and
+* no edge time is read.
+.option reltol=1e-3
+
 * Supply
 vsupply vdd_pad 0 {vdd}
 
@@ -13,10 +18,10 @@ set num_threads=1
 set xtrtol=7
 save v(vdd_pad) i(vsupply) v(out)
 
-* Run 40 ns, average ten output cycles after the settle interval
-tran 2p 40n 0 5p
+* Run 28 ns from the set state, average ten output cycles after the code change
+tran 2p 28n 0 10p
 let supply_power = -v(vdd_pad)*i(vsupply)
-meas tran power_w avg supply_power from=25n to=35n
+meas tran power_w avg supply_power from=17n to=27n
 let power_mw = power_w*1000
 print power_mw
 .endc
