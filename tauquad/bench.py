@@ -279,14 +279,14 @@ def steps():
         results.extend(code_phases(slots, columns, periods=2))
         node_phases.extend(summing_phases(slots, columns, periods=2))
 
-    # Unwrap the phases against the linear law, then take the repeated code from the last part
+    # Unwrap the phases against the linear law
     codes = [code for code, _ in results]
     phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
-    repeated_slots = parts[-1][0]
-    if repeated_slots[0].code != repeated_slots[-1].code:
-        raise BenchError("the last part of the steps bench does not end on its first code")
-    first, repeated = phases[-len(repeated_slots)], phases[-1]
-    repeat_gap = (repeated - first + 180.0) % 360.0 - 180.0
+
+    # Compare the last code with the first, since every part starts from the same set state
+    if codes[0] != codes[-1]:
+        raise BenchError("the steps bench does not end on the code it starts with")
+    repeat_gap = (phases[-1] - phases[0] + 180.0) % 360.0 - 180.0
     measured = {}
     for code, value in zip(codes[:-1], phases[:-1]):
         measured.setdefault(code, value)
@@ -331,9 +331,11 @@ def steps():
 
 
 def sweep():
+    # Keep a lead-in code's first measurement, in the part where it follows its usual step
     results = []
     for slots, columns in simulate("sweep", ["v(out)"]):
-        results.extend(code_phases(slots, columns, periods=2))
+        measured = [code for code, _ in results]
+        results.extend(result for result in code_phases(slots, columns, periods=2) if result[0] not in measured)
     codes = [code for code, _ in results]
     phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
     for code, value in zip(codes, phases):

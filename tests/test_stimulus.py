@@ -26,14 +26,22 @@ def test_windows_close_before_the_next_code(bench):
 
 def test_steps_reach_codes_three_and_four_and_repeat_code_zero():
     parts = [[slot.code for slot in slots] for slots in stimulus.parts_of("steps")]
-    assert parts[-1][0] == parts[-1][-1] == 0
+    assert parts[0][0] == parts[-1][-1] == 0
     assert any(4 in codes and codes.index(4) == codes.index(3) + 1 for codes in parts if 3 in codes)
     for code in (0, 16, 32, 48, 62, 63, 64, 65, 80, 96, 128, 160, 192, 224):
         assert any(code in codes for codes in parts)
 
 
-def test_sweep_takes_every_eighth_code_once():
-    codes = [slot.code for slots in stimulus.parts_of("sweep") for slot in slots]
+@pytest.mark.parametrize("bench", ["steps", "sweep"])
+def test_parts_repeat_only_a_lead_in_code(bench):
+    parts = [[slot.code for slot in slots] for slots in stimulus.parts_of(bench)]
+    for index, codes in enumerate(parts[1:], 1):
+        earlier = {code for part in parts[:index] for code in part}
+        assert not set(codes[1:]) & earlier - {0}
+
+
+def test_sweep_takes_every_eighth_code():
+    codes = {slot.code for slots in stimulus.parts_of("sweep") for slot in slots}
     assert sorted(codes) == list(range(0, 256, 8))
 
 
