@@ -84,7 +84,15 @@ INVERTER_OUT = ("v(xdut.xconverter.sense_p)", "v(xdut.xconverter.sense_n)")
 STEPS_SAVED = ["v(out)", *SUMMING, *INVERTER_IN, *INVERTER_OUT]
 
 
-def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0, supply="{vdd}"):
+def state_file(code):
+    """Set state settled at a code, which a transient that opens on that code starts from."""
+    path = ROOT / "tb" / ("initial_state.inc" if code == 0 else f"initial_state_code_{code}.inc")
+    if not path.exists():
+        raise BenchError(f"{path.relative_to(ROOT)} is missing; python3 -m tauquad.state writes it")
+    return path
+
+
+def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0, supply="{vdd}", sources=None):
     """Write a whole-circuit deck around the netlist and header that signoff gives.
 
     With saved nodes the deck writes their waveforms to NAME.txt. Without, it keeps every
@@ -115,8 +123,8 @@ def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0, supp
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'cells' / 'tauquad_analog.spice'}",
              fixture,
-             (ROOT / "tb" / "initial_state.inc").read_text(),
-             *stimulus.code_sources(slots),
+             state_file(slots[0].code).read_text(),
+             *(sources or stimulus.code_sources(slots)),
              f"vsupply vdd_pad 0 {supply}",
              ".control",
              "set num_threads=1",
@@ -343,20 +351,37 @@ def sweep():
     figure("error_max_deg", phase.largest_error(phase.errors(codes, phases)))
 
 
-def settle():
-    """Run the whole circuit at code 0 and keep every node of the macro at the last time point.
+def settle_code():
+    """Code to settle at, from the header's settle_code parameter (signoff sim --at settle_code=N)."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    found = re.findall(r"^\.param settle_code=(\S+)$", header, re.M)
+    code = int(float(found[-1])) if found else 0
+    if not 0 <= code < 256:
+        raise BenchError(f"settle_code {code} is not a code")
+    return code
 
-    The set-state generator (python3 -m tauquad.state) reads these levels at each corner.
+
+def settle():
+    """Run the whole circuit at one code and keep every node of the macro at the last time point.
+
+    The run starts from the code-0 set state and holds its code for 80 ns, a whole number of
+    clock, divider and update periods. The set-state generator (python3 -m tauquad.state) reads
+    these levels at each corner.
     """
     folder = run_folder()
-    slots = stimulus.slots_of("settle")
+    code = settle_code()
+    slots = stimulus.schedule([0], **{key: value for key, value in stimulus.BENCHES["settle"].items()
+                                      if key != "codes"})
     stop = slots[-1].end_ns + 1.0
-    deck = whole_circuit_deck(folder, "settle", slots, stored_from_ns=stop - 0.05)
+    say(f"settling at code {code}")
+    sources = [f"vcode{bit} code{bit} 0 {{{(code >> bit) & 1}*vdd}}" for bit in range(8)]
+    deck = whole_circuit_deck(folder, "settle", slots, stored_from_ns=stop - 0.05, sources=sources)
     run_ngspice([deck], folder)
     levels = read_last_point(folder / "settle.raw")
     inside = {name: value for name, value in levels.items() if name.startswith("xdut.") and "#" not in name}
     if not inside:
         raise BenchError("the settled run holds no node of the macro")
+    figure("code", code)
     figure("nodes", len(inside))
     figure("settled_ns", stop)
 

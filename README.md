@@ -135,7 +135,8 @@ prints.
 | `make sim` | Runs the stepped bench at tt (`CORNER=ss_cold` for another) and prints the phase of each code |
 | `make test` | Builds the decoder and the layout, runs pytest, runs `signoff run` on `signoff/mixers.toml` and `signoff/tauquad.toml` with `JOBS` jobs, and prints the open items |
 | `make layout` | Draws the mixers core into `build/layout/tauquad_mixers.gds` (`make layout-picture` pictures it) |
-| `make extracted` | Extracts the drawn core and merges its fingers into `build/extracted/tauquad_mixers_merged.spice` |
+| `make extracted` | Extracts the drawn core and reduces it into `build/extracted/tauquad_mixers_merged.spice`, the netlist that the whole-circuit benches simulate |
+| `python3 -m tauquad.state` | Settles the whole circuit at code 0 at each corner (`settle` bench) and writes every node's level into `tb/initial_state.inc` |
 | `make block BENCH=converter_chain CORNER=ss_hot` | Runs one block bench at one corner through `signoff sim` |
 | `make crossed` | Runs each block's shortest bench at the four crossed corners of `tb/crossed/crossed.toml` |
 
@@ -150,7 +151,7 @@ each core.
 | layout/ | The Magic script that draws the mixers core, and its picture script |
 | rtl/ | The decoder |
 | tb/ | Whole-circuit decks and their fixture, the decoder testbench, block benches in tb/blocks/, the crossed corners in tb/crossed/ |
-| tauquad/ | Phase measurement, bench drivers, the law calculation, the finger merge and the code-source generator |
+| tauquad/ | Phase measurement, bench drivers, the law calculation, the extraction reduction, the set-state generator and the code-source generator |
 | signoff/ | The configurations, the locked limits copy and the open items |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | Design review, design notes, the layout picture |
