@@ -244,3 +244,35 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
      - Open. State the figure for the switching inverter. Phase is not affected, because the
        10 ns couplings ahead of it dominate.
      - The steps bench's inverter_bias_settle_ns figure.
+   * - E9
+     - The two-stage converter meets its tail and supply rows through a 45 fF inverter coupling
+       whose high-pass leads the slow decision by about 110 ps at ss_hot and 74 ps at ss_cold.
+       The lead follows the inverters' gain, not a drawn time constant, and it puts the inverter
+       input's crossing where the slope is 1.0 to 1.8 mV/ps.
+     - Serious
+     - Open. A decision within 50 ps needs about 5 mV/ps at the inverter input, which two stages
+       at a 0.5 V drop and gm/Id of 9 do not give at ss_hot.
+     - The steps bench's inverter slope and delay, and ``converter_chain`` at ff_cold.
+   * - E10
+     - The CMOS part's PMOS wells sit at three quarters of the quiet rail, about 0.27 V of forward
+       bias, to speed the inverters at the slow corners. A larger forward bias, or a well node that
+       does not follow the rail, risks junction current and latch-up.
+     - Moderate
+     - Open. The well's level, 0.79 V at ss_hot against 0.79 V from the divider alone, shows no
+       junction current at the operating point. A layout check of the well ties is not made.
+     - The ``well_v`` figure of ``converter_chain`` against three quarters of ``quiet_v``.
+   * - E11
+     - After a quadrant change the phase at OUT is still 1.7 to 3.5 deg off in the first whole
+       period and settles within 0.1 deg 3 to 4 ns after the code registers at ss_hot, where code
+       holds of 4 ns need about 1.5 ns.
+     - Serious
+     - Open.
+     - The period-by-period phase of OUT in the steps bench, not yet a figure.
+   * - E12
+     - The repeat gap at ss_hot rose from 0.00004 to 0.37 deg with the two-stage converter. The
+       summing node's crossings moved by 0.07 ps between the first and the repeated code 0, and
+       the inverter inputs' by 1.4 ps, so the drift lies in the converter's 10 and 12 ns couplings
+       and its rails, which the set state does not hold.
+     - Moderate
+     - Open, with E7.
+     - The repeat row at ss_hot and ss_cold.

@@ -21,7 +21,7 @@ SUPPLY_START, SUPPLY_STOP = 6e-9, 26e-9
 def stages(prefix, summing):
     """Differential node pairs of the chain, from the summing node to the inverter outputs."""
     names = [("summing", summing + "sum_p)", summing + "sum_n)")]
-    for name in ("first", "second", "third", "coupled", "sense"):
+    for name in ("first", "second", "coupled", "sense"):
         names.append((name, f"{prefix}{name}_p)", f"{prefix}{name}_n)"))
     return names
 
@@ -38,8 +38,13 @@ def slope_at(time, wave, at):
 
 
 def delays(reference, edges):
-    """Mean time from each reference crossing to the next edge, in ps."""
-    gaps = [edges[edges >= t][0] - t for t in reference if np.any(edges >= t)]
+    """Mean time from each reference crossing to its edge, in ps.
+
+    Take the first edge after a quarter period before the crossing, because the inverter coupling
+    leads the second stage's crossing.
+    """
+    early = reference - PERIOD / 4
+    gaps = [edges[edges >= t][0] - r for t, r in zip(early, reference) if np.any(edges >= t)]
     if not gaps:
         raise BenchError("no edge follows the reference crossings")
     return 1e12 * float(np.mean(gaps))

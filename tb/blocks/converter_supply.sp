@@ -97,29 +97,32 @@ echo "converter_supply: operating point"
 op
 
 * Read each tail's margin above its saturation voltage
-let tail_first_margin = @n.xconverter.xmtail1.nsg13_lv_nmos[vds] - @n.xconverter.xmtail1.nsg13_lv_nmos[vdss]
+let tail_first_margin = @n.xconverter.xmtail1p.nsg13_lv_nmos[vds] - @n.xconverter.xmtail1p.nsg13_lv_nmos[vdss]
 let tail_second_margin = @n.xconverter.xmtail2.nsg13_lv_nmos[vds] - @n.xconverter.xmtail2.nsg13_lv_nmos[vdss]
-let tail_third_margin = @n.xconverter.xmtail3.nsg13_lv_nmos[vds] - @n.xconverter.xmtail3.nsg13_lv_nmos[vdss]
 let tail_level_margin = @n.xconverter.xmlevelsink.nsg13_lv_nmos[vds] - @n.xconverter.xmlevelsink.nsg13_lv_nmos[vdss]
+let feed_level_margin = abs(@n.xconverter.xmlevelfeed.nsg13_lv_pmos[vds]) - abs(@n.xconverter.xmlevelfeed.nsg13_lv_pmos[vdss])
 let pair_first_margin = @n.xconverter.xmin1p.nsg13_lv_nmos[vds] - @n.xconverter.xmin1p.nsg13_lv_nmos[vdss]
 let pair_second_margin = @n.xconverter.xmin2p.nsg13_lv_nmos[vds] - @n.xconverter.xmin2p.nsg13_lv_nmos[vdss]
 let pair_first_gm_id = @n.xconverter.xmin1p.nsg13_lv_nmos[gm] / @n.xconverter.xmin1p.nsg13_lv_nmos[ids]
 let pair_second_gm_id = @n.xconverter.xmin2p.nsg13_lv_nmos[gm] / @n.xconverter.xmin2p.nsg13_lv_nmos[ids]
 let first_drop = v(vdd) - v(xconverter.first_p)
-let second_drop = v(xconverter.quiet) - v(xconverter.second_p)
-let converter_current = (v(vdd) - v(xconverter.quiet)) / 60
+let second_drop = v(xconverter.amplifier) - v(xconverter.second_p)
+let inverter_current = @n.xconverter.xmselfnp.nsg13_lv_nmos[ids]
 echo "tail_first_margin_v = $&tail_first_margin"
 echo "tail_second_margin_v = $&tail_second_margin"
-echo "tail_third_margin_v = $&tail_third_margin"
 echo "tail_level_margin_v = $&tail_level_margin"
+echo "feed_level_margin_v = $&feed_level_margin"
 echo "pair_first_margin_v = $&pair_first_margin"
 echo "pair_second_margin_v = $&pair_second_margin"
 echo "pair_first_gm_id = $&pair_first_gm_id"
 echo "pair_second_gm_id = $&pair_second_gm_id"
 echo "first_drop_v = $&first_drop"
 echo "second_drop_v = $&second_drop"
+echo "inverter_current_a = $&inverter_current"
 echo "level_v = $&v(xconverter.level)"
 echo "quiet_v = $&v(xconverter.quiet)"
+echo "amplifier_v = $&v(xconverter.amplifier)"
+echo "well_v = $&v(xconverter.well)"
 echo "inverter_input_v = $&v(xconverter.coupled_p)"
 
 echo "converter_supply: transient, 27 ns at code 32"
@@ -127,10 +130,10 @@ set wr_singlescale
 set wr_vecnames
 save v(out) v(sum_p) v(sum_n) v(xconverter.first_p) v(xconverter.first_n) v(xconverter.second_p) v(xconverter.second_n)
 + v(xconverter.coupled_p) v(xconverter.coupled_n) v(xconverter.sense_p) v(xconverter.sense_n) v(xconverter.quiet) v(vdd)
-+ v(xconverter.input_p) v(xconverter.input_n) v(xconverter.link_p) v(xconverter.link_n) v(xconverter.third_p) v(xconverter.third_n)
++ v(xconverter.input_p) v(xconverter.input_n) v(xconverter.link_p) v(xconverter.link_n) v(xconverter.drive_p) v(xconverter.drive_n)
 tran 2p 27n 0 5p
 wrdata converter_supply.txt v(out) v(sum_p) v(sum_n) v(xconverter.first_p) v(xconverter.first_n) v(xconverter.second_p) v(xconverter.second_n)
 + v(xconverter.coupled_p) v(xconverter.coupled_n) v(xconverter.sense_p) v(xconverter.sense_n) v(xconverter.quiet) v(vdd)
-+ v(xconverter.input_p) v(xconverter.input_n) v(xconverter.link_p) v(xconverter.link_n) v(xconverter.third_p) v(xconverter.third_n)
++ v(xconverter.input_p) v(xconverter.input_n) v(xconverter.link_p) v(xconverter.link_n) v(xconverter.drive_p) v(xconverter.drive_n)
 .endc
 .end
