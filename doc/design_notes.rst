@@ -430,6 +430,12 @@ Results of the kept converter, schematic:
      - 2.48 ps
      - 3.4 ps
      - ``converter_supply``
+   * - OUT movement under the supply sine, whole circuit (supply_pushing)
+     - 5 ps
+     - 2.21 ps
+     - 3.19 ps
+     - 6.98 and 6.68 ps
+     - supply
    * - Duty cycle, whole circuit
      - 47 to 53%
      - 51.3 to 51.8%
@@ -448,6 +454,11 @@ Results of the kept converter, schematic:
      -
      - 7.68 mW
      - power
+
+At tt and ff_cold the lag spread over codes 16 to 48 is 1.96 and 1.61 deg, every stage still
+limits and nothing oscillates (``converter_chain``). In the whole circuit under the supply sine at
+ss_hot, OUT moved 1.35 and 1.72 ps at codes 0 and 32, and the inverters decided 132 and 142 ps
+after their inputs crossed (``converter_probe``).
 
 The quiet rail's corner is 9 MHz, so the buffers and driver, at 190 to 220 ps, meet the plan's
 rail alternative. The slope and decision rows are the cost of the high-pass lead, which moves the
