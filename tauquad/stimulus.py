@@ -60,10 +60,10 @@ def code_sources(slots, name="code"):
 
 
 BENCHES = {
-    "steps": dict(parts=[[0, 3, 4, 16, 32, 48, 62, 63, 64], [65, 80, 96, 128, 160, 192, 224, 0]], slot_ns=8,
+    "steps": dict(parts=[[0, 3, 4, 16, 32, 48, 62, 63], [64, 65, 80, 96, 128, 160, 192, 224, 0]], slot_ns=8,
                   settle_ns=12, window_delay_ns=4.3),
-    "sweep": dict(parts=[list(range(0, 128, 8)), list(range(120, 256, 8))], slot_ns=8, settle_ns=12,
-                  window_delay_ns=4.3),
+    "sweep": dict(parts=[list(range(start, start + 64, 8)) for start in (0, 64, 128, 192)], slot_ns=8,
+                  settle_ns=12, window_delay_ns=4.3),
     "supply": dict(parts=[[0], [32]], slot_ns=24, settle_ns=12),
     "duty": dict(codes=[0, 32], slot_ns=12, settle_ns=12, window_delay_ns=6.3),
     "power": dict(codes=[32], slot_ns=16, settle_ns=12),
@@ -78,11 +78,10 @@ DECK_BENCHES = ["duty", "power", "startup"]
 def parts_of(bench):
     """Slot lists of a bench, one list for each transient.
 
-    A command bench may split its codes into parts, each simulated from the set state in its
-    own ngspice run beside the others, so that no run outlasts the time allowed to one. A part
-    that opens far from code 0 jumps there at the first update edge and has the settle interval
-    to follow, and a part may open on a lead-in code that an earlier part measures, so that its
-    next code follows the same step as in one long run.
+    A command bench may split its codes into parts, each simulated in its own ngspice run beside
+    the others, so that no run outlasts the time allowed to one. Each part starts from the set
+    state settled at its first code, because after a large code step the integrators take tens of
+    nanoseconds to settle.
     """
     settings = dict(BENCHES[bench])
     parts = settings.pop("parts", None) or [settings.pop("codes")]

@@ -1,7 +1,7 @@
 Tauquad supply power
 .include $ROOT/cells/tauquad_analog.spice
 .include $ROOT/tb/whole_circuit.inc
-.include $ROOT/tb/initial_state.inc
+.include $ROOT/tb/initial_state_code_32.inc
 .include $ROOT/tb/power_codes.inc
 
 * Solver
@@ -18,10 +18,10 @@ set num_threads=1
 set xtrtol=7
 save v(vdd_pad) i(vsupply) v(out)
 
-* Run 28 ns from the set state, average ten output cycles after the code change
-tran 2p 28n 0 10p
+* Run 20 ns from the set state at code 32, average ten output cycles
+tran 2p 20n 0 10p
 let supply_power = -v(vdd_pad)*i(vsupply)
-meas tran power_w avg supply_power from=17n to=27n
+meas tran power_w avg supply_power from=8n to=18n
 let power_mw = power_w*1000
 print power_mw
 .endc

@@ -34,8 +34,16 @@ def test_set_state_picks_each_corner_and_keeps_common_nodes(tmp_path):
     levels = {corner: {"xdut.a": index + 0.1, "xdut.b": 0.5} for index, corner in enumerate(state.CORNERS)}
     levels["tt"]["xdut.only_tt"] = 0.3
     target = tmp_path / "initial_state.inc"
-    state.write(levels, target)
+    state.write(levels, 0, target)
     lines = [line for line in target.read_text().splitlines() if line.startswith(".ic")]
     assert len(lines) == 2
     assert lines[0] == (".ic v(xdut.a)={(vdd < 1.14 ? (set_state_hot ? 2.10000 : 1.10000) : "
                         "(vdd > 1.26 ? 3.10000 : 0.10000))}")
+
+
+def test_set_state_of_one_corner_stands_for_the_others(tmp_path):
+    target = tmp_path / "initial_state_code_128.inc"
+    state.write({"tt": {"xdut.a": 0.25}}, 128, target)
+    text = target.read_text()
+    assert "tt only" in text
+    assert ".ic v(xdut.a)={(vdd < 1.14 ? (set_state_hot ? 0.25000 : 0.25000) : (vdd > 1.26 ? 0.25000 : 0.25000))}" in text

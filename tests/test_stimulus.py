@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from tauquad import stimulus
+from tauquad import state, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,12 +32,10 @@ def test_steps_reach_codes_three_and_four_and_repeat_code_zero():
         assert any(code in codes for codes in parts)
 
 
-@pytest.mark.parametrize("bench", ["steps", "sweep"])
-def test_parts_repeat_only_a_lead_in_code(bench):
-    parts = [[slot.code for slot in slots] for slots in stimulus.parts_of(bench)]
-    for index, codes in enumerate(parts[1:], 1):
-        earlier = {code for part in parts[:index] for code in part}
-        assert not set(codes[1:]) & earlier - {0}
+@pytest.mark.parametrize("bench", ["steps", "sweep", "supply"])
+def test_every_part_opens_on_a_settled_code(bench):
+    for slots in stimulus.parts_of(bench):
+        assert slots[0].code in state.CODES
 
 
 def test_sweep_takes_every_eighth_code():
