@@ -15,6 +15,14 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 CODES = {0: CORNERS, 32: CORNERS, 64: CORNERS, 128: ["tt"], 192: ["tt"]}
 
 
+# Front-end nodes, which the block benches of the front end start from
+FRONTEND = ROOT / "tb" / "blocks" / "frontend_state.inc"
+FRONTEND_NODES = ["xdut.clock_i_p", "xdut.clock_i_n", "xdut.clock_q_p", "xdut.clock_q_n",
+                  "xdut.xintegrator_i.xcore.ramp_p", "xdut.xintegrator_i.xcore.ramp_n",
+                  "xdut.xintegrator_q.xcore.ramp_p", "xdut.xintegrator_q.xcore.ramp_n",
+                  "xdut.triangle_i_p", "xdut.triangle_i_n", "xdut.triangle_q_p", "xdut.triangle_q_n"]
+
+
 def target(code):
     return ROOT / "tb" / ("initial_state.inc" if code == 0 else f"initial_state_code_{code}.inc")
 
@@ -47,11 +55,20 @@ def expression(values):
             f"(vdd > 1.26 ? {text['ff_cold']} : {text['tt']}))}}")
 
 
-def write(levels, code=0, path=None):
-    """Write one .ic line a node, for the nodes that every settled corner holds."""
+def write(levels, code=0, path=None, only=None):
+    """Write one .ic line a node, for the nodes that every settled corner holds.
+
+    ngspice stops on a level for a node that a subcircuit of the deck lacks, so a file meant for
+    the block benches lists only the nodes that they share with the whole circuit.
+    """
     path = Path(path or target(code))
     settled = [corner for corner in CORNERS if corner in levels]
     names = sorted(set.intersection(*(set(levels[corner]) for corner in settled)))
+    if only is not None:
+        missing = [name for name in only if name not in names]
+        if missing:
+            raise RuntimeError(f"the settled runs hold no level for {', '.join(missing)}")
+        names = list(only)
     note = ("every corner" if settled == CORNERS else
             f"{', '.join(settled)} only, whose levels stand for the other corners")
     lines = ["* Tauquad set state",
@@ -71,8 +88,7 @@ def write(levels, code=0, path=None):
              ".endc",
              "",
              f"* Every node of the macro at code {code}, settled at {note}, 80 ns from the code-0 set state",
-             "* and a whole number of clock, divider and update periods after it.",
-             "* ngspice ignores a level for a node that a block bench does not have."]
+             "* and a whole number of clock, divider and update periods after it."]
     for name in names:
         lines.append(f".ic v({name})={expression({corner: levels[corner][name] for corner in settled})}")
     path.write_text("\n".join(lines) + "\n")
@@ -90,9 +106,10 @@ def main():
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         levels = dict(zip(jobs, pool.map(settle, jobs)))
 
-    # Write the code-0 file last, because every settle run starts from it
+    # Write the code-0 files last, because every settle run starts from the whole circuit's
     for code in sorted(CODES, reverse=True):
         write({corner: levels[(corner, code)] for corner in CODES[code]}, code)
+    write({corner: levels[(corner, 0)] for corner in CORNERS}, 0, FRONTEND, only=FRONTEND_NODES)
 
 
 if __name__ == "__main__":

@@ -69,10 +69,11 @@ BENCHES = {
     "power": dict(codes=[32], slot_ns=16, settle_ns=12),
     "startup": dict(codes=[0], slot_ns=232, settle_ns=20),
     "settle": dict(codes=[0], slot_ns=60, settle_ns=20),
+    "converter_probe": dict(codes=[0, 32], slot_ns=24, settle_ns=20),
 }
 
 # Deck benches, whose code sources are committed as tb/BENCH_codes.inc
-DECK_BENCHES = ["duty", "power", "startup"]
+DECK_BENCHES = ["duty", "power", "startup", "converter_probe"]
 
 
 def parts_of(bench):

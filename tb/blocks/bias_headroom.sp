@@ -7,7 +7,7 @@ vsupply vdd_pad 0 {vdd}
 .param code_change=1
 
 .include $ROOT/tb/blocks/frontend.inc
-.include $ROOT/tb/initial_state.inc
+.include $ROOT/tb/blocks/frontend_state.inc
 
 .control
 set num_threads=1

@@ -83,7 +83,7 @@ def probe():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     names = stages(PREFIX, "v(xdut.")
     columns = read_columns(folder / "probe.txt", ["v(out)"] + [n for _, p, q in names for n in (p, q)])
-    for slot in stimulus.slots_of("supply"):
+    for slot in stimulus.slots_of("converter_probe"):
         start, stop = (slot.window_ns + 1.0) * 1e-9, slot.end_ns * 1e-9
         say(f"code {slot.code}, {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
         stage_figures(columns, names, start, stop, f"_code_{slot.code}")

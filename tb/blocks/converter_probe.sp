@@ -2,7 +2,7 @@ Tauquad converter probe under supply ripple
 .include $ROOT/cells/tauquad_analog.spice
 .include $ROOT/tb/whole_circuit.inc
 .include $ROOT/tb/initial_state.inc
-.include $ROOT/tb/supply_codes.inc
+.include $ROOT/tb/converter_probe_codes.inc
 
 * Supply
 * Add 20 mV peak-to-peak at 100 MHz

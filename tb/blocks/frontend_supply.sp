@@ -9,7 +9,7 @@ vsupply vdd_pad 0 sin({vdd} 10m 100meg)
 .include $ROOT/tb/blocks/frontend.inc
 
 * Set state
-.include $ROOT/tb/initial_state.inc
+.include $ROOT/tb/blocks/frontend_state.inc
 
 .control
 set num_threads=1
