@@ -534,6 +534,22 @@ before its first code. At t = 0 the decoder's bridges still start from 0 V and r
 code-0 segment levels 50 ps later, which disturbs the converter's couplings. After a tt snapshot
 the output phase still drifted by 0.065 deg over the first 13 ns (steps at tt, two parts).
 
+A part that opened on a code far from code 0 and jumped there at the first update edge did not
+settle in 12 ns. At ss_cold the summing node's phase was still moving by 0.2 to 0.5 deg a period
+10 ns after a jump from code 0 to code 65, and a jump from code 0 to code 96 left the window
+drifting by 0.105 deg, so the bench refused (steps at ss_cold, three parts, first converter). A
+large code step changes which input pairs load the triangles, and the integrators follow with
+their differential leak of 12 to 15 ns. Each part now opens on a code with a set state of its
+own, settled there for 80 ns: codes 0, 32 and 64 at every corner, and codes 128 and 192 at tt for
+the sweep. A set state lists only nodes that exist in the deck, because ngspice stops on a level
+for a missing node inside a subcircuit it has, so the block benches of the front end read a
+front-end subset, ``tb/blocks/frontend_state.inc``.
+
+Trapezoidal integration at reltol 1e-4 moved the stepped phases by at most 0.023 deg against
+gear once a common offset was removed, and ran 7% faster (steps at ss_cold, two parts, first
+converter). The benches keep gear, because the kit's devices often stop on too small a timestep
+without it (Tools and traps, section ngspice), and 7% does not pay for that risk.
+
 Simulation time
 ---------------
 
