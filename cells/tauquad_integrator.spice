@@ -109,6 +109,20 @@ XRbias_p OUT_P VCM_REF VSS rppd w=0.5u l=31u b=0 $ 16 kohm, 19 ns with 1.2 pF
 XRbias_n OUT_N VCM_REF VSS rppd w=0.5u l=31u b=0
 Cwire_out_p OUT_P VSS 5f $ estimated wire load
 Cwire_out_n OUT_N VSS 5f $ estimated wire load
+
+* Start-up timer
+* Bridge the bias resistors until about 70 ns, as long as the bias block boosts, so the mixer inputs
+* follow VCM_REF while the outputs' level settles. Through 16 kohm alone their level settled with a
+* 70 ns time constant at ss_hot. The operating point leaves the timer at VSS and the switches open.
+XCtimer VDD timer cap_cmim w=26u l=26u $ 1 pF
+XRtimer timer VSS VSS rppd w=0.5u l=138u b=0 $ 70 kohm, 70 ns with 1 pF
+XMtimer_n bridge_n timer VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ minimum, drives two switch gates
+XMtimer_p bridge_n timer VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ twice the NMOS for mobility
+
+* Bias resistor bridges
+* Use PMOS, because the mixer inputs sit near 0.75 V. Keep them small, because their junctions load the triangle.
+XMbridge_p OUT_P bridge_n VCM_REF VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u $ about 1.5 kohm at start-up, 2 fF on the output
+XMbridge_n OUT_N bridge_n VCM_REF VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 .ends tauquad_integrator_core
 
 .subckt tauquad_integrator CK_P CK_N SET0 SET1 SET2 SET3 VCM_INT VCM_REF IB OUT_P OUT_N VDD VSS

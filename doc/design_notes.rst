@@ -305,6 +305,195 @@ The integrator tail cascode stays 0.10 to 0.13 V inside its saturation voltage a
 ss_hot, the CMFB units 0.01 to 0.16 V, and the divider tail 0.03 to 0.06 V (``bias_headroom``).
 This is open.
 
+Start-up
+--------
+
+At ss_cold and ss_hot the start-up bench refused a figure, because its final window still drifted.
+You can follow the front end alone from a supply ramp with ``tb/blocks/frontend_startup.sp``
+(front end, code 0, 200 ns), which prints how far each bias line and the summing node's phase
+stand at 100 ns from their levels at 190 ns. Probing that bench with every line saved showed which
+line settled last, and why.
+
+.. list-table:: Slow lines before the fix (front end alone, ss_hot, level at 100 ns and 199 ns)
+   :header-rows: 1
+
+   * - Line
+     - 100 ns
+     - 199 ns
+     - Cause
+   * - VBU
+     - 0.195 V
+     - 0.233 V
+     - 80 uA charges the gates of 254 unit sources (8,100 um2). The line slews until 100 ns and then settles with about 40 ns.
+   * - IB_INT_I, IB_INT_Q
+     - 0.318 V
+     - 0.349 V
+     - 20 uA charges 670 um2 of tail and CMFB gates. The CMFB settles only after it, near 120 ns.
+   * - VCM_REF and the mixer inputs
+     - 0.624 V
+     - 0.748 V
+     - The four 16 kohm bias resistors share the replica's 8.5 kohm, so the inputs' common level settles with about (4 + 8.5) kohm times 6 pF, 75 ns, not the 19 ns of one resistor.
+
+The summing node's phase came within 0.1 deg of its final value at 167 ns (ss_hot) and 172 ns
+(ss_cold). The reference, PGATE and the cascoded lines settle by 80 ns and were not the cause.
+
+The bias block now has a start-up timer (2 pF lifted by the supply ramp, drained by 35 kohm) that
+boosts the slow lines until about 70 ns, some 50 ns after the ramp. Each integrator has its own copy of the
+timer. The operating point leaves every timer at VSS, so all other benches run unboosted, and no
+boost draws current once released.
+
+.. list-table:: Start-up boosts
+   :header-rows: 1
+
+   * - Line
+     - Boost while the timer runs
+   * - VBU
+     - A replica of four unit feeds and diodes, 320 uA, switched onto the line
+   * - IB_INT_I, IB_INT_Q
+     - 80 uA each into four copies of the integrator's bias diode
+   * - IB_CNV
+     - 200 uA into four copies of the converter's bias diode
+   * - VCM_REF
+     - Three more half-slice replicas, 90 uA
+   * - Mixer inputs
+     - PMOS switches across the 16 kohm bias resistors, inside each integrator
+
+Two earlier tries failed. Feeding the boost gate line from PGATE through an NMOS pass switch left the
+switch near cut-off at the slow corners, and the boost gates then discharged into PGATE and held
+every feed 30 mV short for 60 ns, so the summing node came within 0.1 deg only at 147 ns at ss_hot. The boost
+line now has its own diode and sink. That sink, switched off at release, drew its gate charge from
+IREF and lifted PGATE by 9 mV, which held the block currents off their levels for 40 ns. A 0.19 pF
+capacitor from the timer's inverted output returns that charge. IREF now moves by 2 mV at ss_hot
+and 4 mV at ss_cold at release.
+
+With the boost the front end settles within about 100 ns except for VCM_REF
+(``frontend_startup``, after the boost, against the probe before it).
+
+.. list-table:: Front end at 100 ns, distance from the level at 190 ns
+   :header-rows: 1
+
+   * - Line
+     - ss_cold before
+     - ss_cold after
+     - ss_hot before
+     - ss_hot after
+   * - VBU
+     - -38 mV
+     - +5.1 mV
+     - -36 mV
+     - +1.5 mV
+   * - IB_INT_I
+     - -14 mV
+     - +4.4 mV
+     - -29 mV
+     - +2.7 mV
+   * - VCM_REF
+     - -224 mV
+     - -45 mV
+     - -110 mV
+     - -45 mV
+   * - Summing node phase
+     - about +6 deg
+     - -0.11 deg
+     - about +2 deg
+     - +0.07 deg
+
+The boost moved no steady-state figure of the block benches at ss_cold and ss_hot. ``cmfb`` gives
+53.4 and 62.3 deg, ``bias_headroom`` the same margins to 0.1 mV, and ``mixers_operating_point`` a
+source margin of 0.092 and 0.049 V, as before. ``frontend_supply`` moved from 1.333 and 1.306 ps
+to 1.308 and 1.281 ps, because the 0.19 pF return capacitor couples the supply into IREF.
+
+The whole circuit now starts as the table shows (``startup``, schematic, 253 ns run at reltol 1e-3
+and 20 ps steps). The CPU time is the wall time of each single-threaded run, two at a time on a
+machine that other runs kept at a load of about 8.
+
+.. list-table:: Start-up bench before and after the boost
+   :header-rows: 1
+
+   * - Corner
+     - settle_ns before
+     - settle_ns after
+     - CPU time after
+   * - tt
+     - 128.7
+     - 64.2
+     - 829 s
+   * - ss_cold
+     - refused, final window drifts
+     - 151.9
+     - 675 s
+   * - ss_hot
+     - refused, final window drifts
+     - 155.9
+     - 621 s
+   * - ff_cold
+     - 93.2
+     - 44.7
+     - 775 s
+
+At ss_cold and ss_hot the converter now settles last. Its input level rises along a near-straight
+line for the whole run, and its couplings and quiet rail follow it, while the summing node holds
+its phase. The output edges stand 10.7 deg off at 100 to 110 ns at ss_hot and close in with about
+33 ns. The table gives the converter's nodes at ss_hot from a probe copy of the start-up deck.
+
+.. list-table:: Converter nodes after the boost (ss_hot)
+   :header-rows: 1
+
+   * - Node
+     - 100 ns
+     - 140 ns
+     - 180 ns
+     - 220 ns
+     - 252 ns
+   * - level
+     - 0.713 V
+     - 0.771 V
+     - 0.827 V
+     - 0.871 V
+     - 0.896 V
+   * - input_p
+     - 0.652 V
+     - 0.743 V
+     - 0.804 V
+     - 0.854 V
+     - 0.884 V
+   * - link_p
+     - 0.672 V
+     - 0.735 V
+     - 0.801 V
+     - 0.854 V
+     - 0.884 V
+   * - link3_p
+     - 0.710 V
+     - 0.741 V
+     - 0.803 V
+     - 0.855 V
+     - 0.885 V
+   * - quiet
+     - 1.0217 V
+     - 1.0243 V
+     - 1.0228 V
+     - 1.0219 V
+     - 1.0215 V
+   * - IB_CNV
+     - 0.4463 V
+     - 0.4482 V
+     - 0.4473 V
+     - 0.4466 V
+     - 0.4463 V
+
+At ss_cold the level goes from 0.731 V at 100 ns to 0.924 V at 252 ns and the quiet rail from
+1.0427 V to 1.0375 V. The level's replica feeds 20 uA into about 30 kohm, and the couplings hang
+about 2.8 pF on it, so the level cannot settle within 100 ns. A run that ends near 190 ns needs the
+converter's level settled too. Ending the present run at 232 ns instead of 253 ns would leave
+about 0.05 deg of drift in the final window at ss_hot (estimated on the ss_hot waveform cut at
+232 ns), inside the bench's 0.1 deg, but the schedule is unchanged.
+
+VCM_REF still creeps. Its boost slews 120 uA into the four mixer inputs and releases near 75 ns,
+before the line arrives, so the line stands 80 mV short at 100 ns and 19 mV short at 252 ns at
+ss_hot (0.785 V at the operating point, ``mixers_operating_point``). The creep moves the summing
+node's level by 9 mV but not its phase. A larger boost or a later release would settle it.
+
 Set state
 ---------
 
