@@ -12,11 +12,13 @@ XMBIAS IB IB VSS VSS sg13_lv_nmos w=16u l=1u ng=2 ad=2.72p as=5.44p pd=17.4u ps=
 * each tail keeps its margin whatever the stage before it drops.
 XMLEVELSINK level_gate IB VSS VSS sg13_lv_nmos w=6.4u l=1u ng=1 ad=2.18p as=2.18p pd=13.5u ps=13.5u $ 20 uA, 0.4 of the tail unit
 XMLEVELDIODE level_gate level_gate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ 1 to 1 with the feed below
-XMLEVELFEED level level_gate VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.7u ps=8.7u $ 20 uA
-XMLEVELINPUT level level level_tail VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ the pairs' density, 20 uA/um
+XMLEVELFEED level level_gate VDD VDD sg13_lv_pmos w=20u l=1u ng=5 ad=4.4p as=4.4p pd=26.2u ps=26.2u $ 100 uA, five times the diode
+XMLEVELINPUT level level level_tail VSS sg13_lv_nmos w=5u l=0.13u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u $ the pairs' density, 20 uA/um
 * Size the drop for the ss_hot tail, whose saturation voltage is the highest. The feed runs short of
 * headroom at the slow corners, so the drop is set by measurement.
-XRLEVELTAIL level_tail VSS VSS rppd w=0.5u l=57u b=0 $ about 29 kohm
+* Run the replica at 100 uA, five times the first cut, because at 20 uA the level node saw about
+* 30 kohm and 3.8 pF of couplings and rose for 150 ns after start-up at ss_hot.
+XRLEVELTAIL level_tail VSS VSS rppd w=2.5u l=57u b=0 $ about 5.8 kohm
 XCLEVEL level VSS cap_cmim w=26u l=26u $ 1 pF
 
 * Input coupling

@@ -20,10 +20,10 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(out)
-* Start from zero, with no set state, and run 230 ns after the ramp
-* Take steps of up to 10 ps, because the settling figure counts edges more than 1 deg from their final phase.
-* Note that 10 ps steps moved stepped phases by up to 0.12 deg at ss_cold, near the 0.1 deg drift that the final window allows.
-tran 2p 253n 0 20p uic
+* Start from zero, with no set state, and run 200 ns after the ramp
+* End at 220 ns, because the slowest corner settled 144 ns after the ramp and the final 30 ns
+* window must lie after that.
+tran 2p 220n 0 20p uic
 wrdata startup.txt v(out)
 .endc
 .end
