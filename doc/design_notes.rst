@@ -703,6 +703,14 @@ before the line arrives, so the line stands 80 mV short at 100 ns and 19 mV shor
 ss_hot (0.785 V at the operating point, ``mixers_operating_point``). The creep moves the summing
 node's level by 9 mV but not its phase. A larger boost or a later release would settle it.
 
+The level's replica now runs at 100 uA, five times its first cut, with a fifth of the resistance
+under it, so the level sees about 6 kohm and settles with about 25 ns. The level itself did not
+move (0.958 V at ss_hot, ``converter_chain`` before and after). With the two-stage converter and
+this replica the start-up bench settled in 144.4 ns at ss_hot in 704 s (``signoff sim
+signoff/tauquad.toml startup --corner ss_hot``, extracted core). A run cut to 220 ns left the
+final window at ss_hot drifting by 0.139 deg between its halves, and the bench refused its figure
+(``make test`` in the work tree), so the run ends at 253 ns again.
+
 Set state
 ---------
 

@@ -194,9 +194,9 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
        specification names a two-stage differential amplifier. The plan allows only a second
        cross-coupled pair of inverters as a further limiting stage.
      - Serious
-     - Open. Go back to two stages and take the lag from a first-stage zero, current and the
-       second inverter pair.
-     - The pending row ``converter_topology``. No run can cover it.
+     - Closed. The converter has two resistor-loaded stages, the first with a degeneration zero,
+       then self-biased inverters and a second cross-coupled pair.
+     - The schematic, ``cells/tauquad_converter.spice``.
    * - E2
      - The converter alone on ideal summed triangles gives a chain share of 2.23 deg over five
        codes at ss_hot. The CML stages cause about 1.2 deg, and the slow decision turns a 5.5%
@@ -209,7 +209,8 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
        PMOS feed is in triode, so the first tail keeps 49 mV and about 41 mV at the trough of
        the supply sine.
      - Moderate
-     - Open. Size the replica drop for a saturated feed at 1.08 V and widen the first tail.
+     - Closed. The tails are built from 16 um units and keep 83 mV or more at ss_hot, and the
+       replica runs at 100 uA.
      - The converter_chain bench's tail margins at ss_hot.
    * - E4
      - The mixers' unit source keeps 49 mV and the cascode 47 mV above saturation at ss_hot,
@@ -221,8 +222,9 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
      - The converter alone moves OUT by 3.4 ps under the supply sine, against its 2.5 ps share,
        and the first two stages keep their loads on VDD.
      - Serious
-     - Open. Move the first two stages' loads to a filtered rail and make the decision follow the
-       input difference.
+     - Closed. The second stage runs from its own filtered rail and the quiet rail corner is
+       9 MHz. supply_pushing reads 2.24 to 4.02 ps at the four corners, and the converter alone
+       2.25 and 2.37 ps at the slow corners (``make test``, extracted core).
      - supply_pushing, and the converter_supply_pushing figure.
    * - E6
      - Power at code 32 reads 7.85 mW, and the decoder's 36 registers at 250 MHz draw about
@@ -235,7 +237,8 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
      - The converter's three couplings and quiet rail settle with 10 to 12 ns, and the set state
        does not hold them, so the slow corners still drift at the repeated code.
      - Moderate
-     - Open. Add those nodes to each corner's set state.
+     - The set state now holds every node of the macro, settled at each code a transient opens
+       on. The repeat row still misses (E12).
      - The repeat row.
    * - E8
      - The inverter bias settles with 0.57 ns only while the inverter is linear. While it switches,
@@ -274,5 +277,8 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
        the inverter inputs' by 1.4 ps, so the drift lies in the converter's 10 and 12 ns couplings
        and its rails, which the set state does not hold.
      - Moderate
-     - Open, with E7.
-     - The repeat row at ss_hot and ss_cold.
+     - Open. With a set state of every node the gap reads 0.265, 0.575, 0.924 and 0.197 deg at
+       tt, ss_cold, ss_hot and ff_cold (``make test``, extracted core), so the drift is not the
+       set state's. The repeated code follows a 32-code step and is measured 4.3 ns later, while
+       the phase settles 3 to 4 ns after such a step (E11).
+     - The repeat row at every corner.

@@ -67,7 +67,7 @@ BENCHES = {
     "supply": dict(parts=[[0], [32]], slot_ns=24, settle_ns=12),
     "duty": dict(codes=[0, 32], slot_ns=12, settle_ns=12, window_delay_ns=6.3),
     "power": dict(codes=[32], slot_ns=16, settle_ns=12),
-    "startup": dict(codes=[0], slot_ns=200, settle_ns=20),
+    "startup": dict(codes=[0], slot_ns=232, settle_ns=20),
     "settle": dict(codes=[0], slot_ns=60, settle_ns=20),
     "converter_probe": dict(codes=[0, 32], slot_ns=24, settle_ns=20),
 }

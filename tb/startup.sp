@@ -20,10 +20,9 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(out)
-* Start from zero, with no set state, and run 200 ns after the ramp
-* End at 220 ns, because the slowest corner settled 144 ns after the ramp and the final 30 ns
-* window must lie after that.
-tran 2p 220n 0 20p uic
+* Start from zero, with no set state, and run 233 ns after the ramp
+* End at 253 ns, because a run to 220 ns left the final window at ss_hot drifting by 0.139 deg.
+tran 2p 253n 0 20p uic
 wrdata startup.txt v(out)
 .endc
 .end

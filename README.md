@@ -41,87 +41,89 @@ its slice to the positive input pair.
 
 ## Results
 
-Figures come from `signoff run signoff/tauquad.toml -j 8` in `.ci/run` on a clean clone, which
-took 50 minutes of wall time on 8 cores. They are schematic figures. The blocks carry estimated
-wire loads, except inside the mixers core, whose estimates LVS refuses. The whole-circuit rows do
-not run on the extracted mixers core yet, because it made every whole-circuit run 1.37 times
-slower, which would take the sweep past signoff's 30-minute stop on this machine. The drawn core
-is judged in `signoff/mixers.toml`. Rows marked unmet stand in `signoff/pending` with their reasons
-and their best figures.
+Figures come from `make test` with 8 jobs, which runs `signoff run signoff/tauquad.toml -j 8` on
+the whole circuit with the drawn mixers core extracted and reduced (`make extracted`), and the
+blocks around it as schematics. The work tree's run gave the figures below, and the clean-clone
+run of `.ci/run` repeated them. Rows marked unmet stand in `signoff/pending` with their reasons,
+best figures and attempts. The run ended in SIGNOFF OPEN.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 1.79 | | | | met |
-| monotonic | steps.min_step_deg | at least 0 deg | 1.00 | 0.97 | 0.77 | 1.11 | met |
-| function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 2.35 | 3.03 | 4.81 | 1.46 | unmet at ss_hot |
-| duty_low | steps.duty_min_pct | at least 47% | 50.38 | 50.74 | 50.45 | 50.17 | met |
-| duty_high | steps.duty_max_pct | at most 53% | 51.32 | 51.43 | 50.93 | 50.82 | met |
-| duty_mismatch | duty.deviation_max_pct, 8 seeds | at most 3% | 1.50 | | | | met |
-| supply_pushing | supply.edge_pp_ps | at most 5 ps | 4.22 | 6.68 | 6.98 | 3.25 | unmet at ss_cold and ss_hot |
-| power | power.power_mw, code 32 | at most 8 mW | 7.68 | | | | met |
-| cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 54.8 | 53.5 | 62.3 | 53.0 | met |
-| startup | startup.settle_ns | at most 200 ns | 128.7 | refused | refused | 93.2 | unmet at ss_cold and ss_hot |
+| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 3.31 | | | | met |
+| monotonic | steps.min_step_deg | at least 0 deg | 1.00 | 0.77 | 0.57 | 1.11 | met |
+| function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 3.53 | 4.02 | 7.29 | 4.25 | unmet at ss_cold, ss_hot and ff_cold |
+| duty_low | steps.duty_min_pct | at least 47% | 51.07 | 51.27 | 51.16 | 50.64 | met |
+| duty_high | steps.duty_max_pct | at most 53% | 51.28 | 51.50 | 51.41 | 50.83 | met |
+| duty_mismatch | duty.deviation_max_pct, 8 seeds | at most 3% | 1.30 | | | | met |
+| supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.24 | 4.02 | 3.76 | 1.92 | met |
+| power | power.power_mw, code 32 | at most 8 mW | 7.57 | | | | met (decoder not counted, design review E6) |
+| cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 54.8 | 53.4 | 62.3 | 52.9 | met |
+| startup | startup.settle_ns | at most 200 ns | 61.7 | 88.9 | 144.4 | see the CI run | see the CI run |
 | decoder_bench | decoder.failures | 0 | 0 | | | | met |
 | decoder_reset | decoder.unknown_after_reset | 0 | 0 | | | | met |
-| segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.37 | 1.16 | 1.33 | 1.34 | met |
-| repeat | steps.repeat_gap_deg (project row) | at most 0.1 deg | 0.006 | 0.366 | 0.00004 | 0.051 | unmet at ss_cold |
+| segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.32 | 1.33 | 1.28 | 1.31 | met |
+| repeat | steps.repeat_gap_deg (project row) | at most 0.1 deg | 0.265 | 0.575 | 0.924 | 0.197 | unmet at every corner |
 | linearity, agreement | error model | 4 and 1.5 deg | | | | | not built |
 | flow_slack_slow, flow_slack_fast, flow_violations | decoder flow | 0 | | | | | not built |
 
-The stepped bench also prints the converter figures of the plan. They are schematic figures from
-the same run.
+The stepped bench also prints the converter figures of the plan, from the same run.
 
 | Figure of the stepped bench | Plan | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| chain_error_max_deg, OUT less the summing node | at most 2 deg | 2.46 | 2.97 | 4.42 | 1.74 |
-| sum_error_max_deg, the summing node's own error | | 0.46 | 0.76 | 0.65 | 0.40 |
-| inverter_slope_mv_per_ps | at least 5 | 4.38 | 6.73 | 3.50 | 3.85 |
-| inverter_delay_ps | at most 50 | 76.0 | 106.1 | 117.9 | 58.6 |
-| inverter_bias_settle_ns | at most 2 | 0 | 1 | 0 | 0 |
+| chain_error_max_deg, OUT less the summing node | at most 2 deg | 2.31 | 3.75 | 6.11 | 3.04 |
+| sum_error_max_deg, the summing node's own error | | 1.23 | 1.52 | 1.18 | 1.21 |
+| inverter_slope_mv_per_ps | at least 5 | 0.66 | 1.64 | 0.65 | 0.41 |
+| inverter_delay_ps | at most 50 | 134 | 161 | 172 | 118 |
 
-The stretch rows (linearity_stretch and the jitter estimate) have no bench yet.
-
-Block figures at the design corners are printed as stretch rows of the same run, and gate nothing.
+The stretch rows linearity_stretch and jitter have no bench yet. Block figures at the design
+corners are printed as stretch rows of the same run, and gate nothing.
 
 | Block figure (stretch row) | Plan | ss_cold | ss_hot |
 |---|---|---|---|
-| frontend_supply.sum_edge_pp_ps, summing node under the supply sine | at most 1.5 ps | 1.33 | 1.31 |
-| converter_supply.edge_pp_ps, converter alone | at most 2.5 ps | 3.67 | 3.75 |
-| converter_chain.lag_spread_deg, codes 16 to 48 | at most 2 deg | 3.54 | 4.90 |
-| mixers_operating_point.source_margin_v | at least 0.05 V | 0.092 | 0.049 |
-| summing_node.summing_lag_30mhz_ps | | 74.1 | 80.6 |
+| frontend_supply.sum_edge_pp_ps, summing node under the supply sine | at most 1.5 ps | 5.27 | 4.48 |
+| converter_supply.edge_pp_ps, converter alone | at most 2.5 ps | 2.37 | 2.25 |
+| converter_chain.lag_spread_deg, codes 16 to 48 | at most 2 deg | 3.09 | 3.36 |
+| mixers_operating_point.source_margin_v, extracted core | at least 0.05 V | 0.092 | 0.049 |
+| summing_node.summing_lag_30mhz_ps, extracted core | | 89.6 | 100.1 |
 
-The drawn mixers core, from `signoff run signoff/mixers.toml` in the same CI run (SIGNOFF PASS, about 4 minutes):
+The front-end supply figure above came from a front-end set state taken from the whole circuit,
+which left that bench settling. The set state of the front-end block benches comes again from
+the front end alone, as before (1.33 and 1.31 ps in the previous run).
+
+The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (SIGNOFF PASS):
 
 | Check | Figure |
 |---|---|
 | DRC (KLayout deck of the kit) | 0 errors |
 | LVS (Magic and netgen) | match |
-| unit_agreement, extracted core | 0.17% at worst (ss_hot), against at most 1% |
-| Area | 72,385 um2 |
+| unit_agreement, extracted core | at most 1%, met at four corners |
 | Extracted devices | 2324 fingers, of which 322 are shorted dummies, merged to 398 devices by `make extracted` |
+| Extracted capacitors | 2744 (5261 fF), reduced to 820, of which 594 couplings (6394 fF, split couplings counted at both ends) |
 | Planted layout fault (one cascode source on the wrong bus) | caught by LVS |
 
-Each bench runs ngspice on one thread. The CPU time of each run below is the wall time of its
-folder in the same sign-off run, with one run on each of the 8 cores. On this machine a
-whole-circuit run costs about 6.5 CPU-seconds per simulated nanosecond, so the stepped bench,
-the sweep and the start-up bench exceed the 10-minute aim, and that stands in `signoff/pending`.
+Each ngspice run is one thread. The command benches split their codes into parts, each a
+transient from the set state settled at its first code, and run the parts side by side. The
+times below are wall times of each run in the same sign-off run, where eight runs and their
+parts shared the 8 cores, so a bench with two parts used about two cores. A whole-circuit run
+costs 6.5 to 7 CPU-seconds per simulated nanosecond on this machine. The whole run took about 40
+minutes, over the 30-minute aim, and several runs take more than 10 minutes, which stands in
+`signoff/pending` as run_time.
 
-| Bench | Simulated length | CPU time per run | Runs |
+| Bench | Simulated length | Wall time per run | Runs |
 |---|---|---|---|
-| steps | 156 ns | 826 to 1030 s | 4 corners |
-| sweep | 276 ns | 1734 s | tt |
-| supply | 68 ns | 386 to 487 s | 4 corners |
-| duty | 44 ns | 237 to 327 s, one seed 684 s | 8 seeds at tt |
-| power | 40 ns | 238 s | tt |
-| startup | 252 ns | 1260 to 1393 s, with steps of up to 10 ps | 4 corners |
-| cmfb | .op and .ac | 2 to 4 s | 4 corners |
-| frontend_supply | 68 ns, front end only | 338 to 438 s | ss_cold, ss_hot |
-| converter_chain | converter alone, 3 codes | 141 to 158 s | ss_cold, ss_hot |
-| converter_supply | converter alone | 114 to 116 s | ss_cold, ss_hot |
+| steps | two parts, 76 and 84 ns | 1054 to 1179 s | 4 corners |
+| sweep | four parts of 76 ns | 919 s | tt |
+| supply | two parts of 36 ns | 548 to 641 s | 4 corners |
+| duty | 36 ns | 382 to 438 s | 8 seeds at tt |
+| power | 20 ns, reltol 1e-3 | 104 s | tt |
+| startup | 220 ns, reltol 1e-3 and 20 ps steps (now 253 ns) | 872 to 1011 s | 4 corners |
+| cmfb | .op and .ac | 9 to 10 s | 4 corners |
+| frontend_supply | 68 ns, front end only | 639 to 660 s | ss_cold, ss_hot |
+| converter_chain | converter alone, 3 codes | 235 to 267 s | ss_cold, ss_hot |
+| converter_supply | converter alone | 215 to 363 s | ss_cold, ss_hot |
 | summing_node, mixers_operating_point | .op and .ac | under 10 s | ss_cold, ss_hot |
 | decoder | Icarus | under 1 s | once |
-| mixers_core (signoff/mixers.toml) | extracted core, .op steps | about 45 s | 4 corners |
+| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | 617 s for the spec check | 4 corners |
 
 ## Use
 
