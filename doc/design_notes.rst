@@ -979,3 +979,20 @@ ss_hot is the schematic's to the last digit: the unit source keeps 48.9 mV, the 
 At tt the converter's lag spread over codes 16 to 48 is 2.99 deg on the extracted core against
 3.10 deg on the schematic (``converter_chain`` at tt). The summing lag and the margins were run
 at ss_hot only, and the lag spread at tt only.
+
+Two-stage converter on the extracted core
+-----------------------------------------
+
+In the whole circuit on the extracted core, with the set states at each opening code, the
+two-stage converter gave function_corners of 3.53, 4.02, 7.29 and 4.25 deg at tt, ss_cold, ss_hot
+and ff_cold (``make test`` in the work tree). On the schematic core, in one 156 ns run from the
+older set state, it had given 4.29 deg at ss_hot and 3.11 deg at ss_cold, and the three-stage
+converter 1.46 deg at ff_cold. The chain's share rose to 6.11 deg at ss_hot, and the summing
+node's own error to 1.2 to 1.5 deg from 0.4 to 0.8 deg. The summing node lags 100 ps at ss_hot
+on the extracted core against 81 ps on the schematic, and the inverters see 0.41 to 1.64 mV/ps.
+The three-stage converter on the extracted core with the first of these set states gave 3.74 deg
+at ss_cold with a summing-node error of 1.52 deg (steps at ss_cold, two parts), so the larger
+summing-node error comes with the extracted core and the new bench, not with the converter. Which
+of the extracted load and the shorter settle before each part's first code causes it was not
+isolated, and the 45 fF lead coupling was not sized again for the extracted load.
+

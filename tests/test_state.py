@@ -1,5 +1,7 @@
 """Set state tests"""
 
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,17 +11,27 @@ from tauquad import bench, state
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_last_point_holds_every_node_voltage():
-    levels = bench.read_last_point(CASES / "settled.raw")
+@pytest.fixture
+def settled(tmp_path):
+    """ASCII raw file of a small RC run, written by ngspice into a temporary folder."""
+    shutil.copy(CASES / "settled.sp", tmp_path)
+    done = subprocess.run(["ngspice", "-b", "settled.sp"], cwd=tmp_path, capture_output=True, text=True)
+    raw = tmp_path / "settled.raw"
+    assert done.returncode == 0 and raw.exists(), done.stdout[-400:]
+    return raw
+
+
+def test_last_point_holds_every_node_voltage(settled):
+    levels = bench.read_last_point(settled)
     assert set(levels) == {"xdut.a", "xdut.b"}
     assert levels["xdut.a"] == pytest.approx(1.0)
     # An RC of 1 ns charged from 0 to 1 V over 2 ns of ramp and 1 ns flat
     assert 0.85 < levels["xdut.b"] < 1.0
 
 
-def test_garbled_raw_file_is_refused(tmp_path):
+def test_garbled_raw_file_is_refused(settled, tmp_path):
     garbled = tmp_path / "garbled.raw"
-    text = (CASES / "settled.raw").read_text().splitlines()
+    text = settled.read_text().splitlines()
     garbled.write_text("\n".join(text[:-2]) + "\n")
     with pytest.raises(bench.BenchError):
         bench.read_last_point(garbled)
