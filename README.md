@@ -43,8 +43,8 @@ its slice to the positive input pair.
 
 Figures come from `make test` with 8 jobs, which runs `signoff run signoff/tauquad.toml -j 8` on
 the whole circuit with the drawn mixers core extracted and reduced (`make extracted`), and the
-blocks around it as schematics. The work tree's run gave the figures below, and the clean-clone
-run of `.ci/run` repeated them. Rows marked unmet stand in `signoff/pending` with their reasons,
+blocks around it as schematics. The clean-clone run of `.ci/run` gave the figures below, which
+repeat those of the same run in the work tree. Rows marked unmet stand in `signoff/pending` with their reasons,
 best figures and attempts. The run ended in SIGNOFF OPEN.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
@@ -58,7 +58,7 @@ best figures and attempts. The run ended in SIGNOFF OPEN.
 | supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.24 | 4.02 | 3.76 | 1.92 | met |
 | power | power.power_mw, code 32 | at most 8 mW | 7.57 | | | | met (decoder not counted, design review E6) |
 | cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 54.8 | 53.4 | 62.3 | 52.9 | met |
-| startup | startup.settle_ns | at most 200 ns | 61.7 | 88.9 | 144.4 | see the CI run | see the CI run |
+| startup | startup.settle_ns | at most 200 ns | 61.7 | 86.9 | 144.4 | 48.6 | met |
 | decoder_bench | decoder.failures | 0 | 0 | | | | met |
 | decoder_reset | decoder.unknown_after_reset | 0 | 0 | | | | met |
 | segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.32 | 1.33 | 1.28 | 1.31 | met |
@@ -80,15 +80,15 @@ corners are printed as stretch rows of the same run, and gate nothing.
 
 | Block figure (stretch row) | Plan | ss_cold | ss_hot |
 |---|---|---|---|
-| frontend_supply.sum_edge_pp_ps, summing node under the supply sine | at most 1.5 ps | 5.27 | 4.48 |
+| frontend_supply.sum_edge_pp_ps, summing node under the supply sine, extracted core | at most 1.5 ps | 5.27 | 4.46 |
 | converter_supply.edge_pp_ps, converter alone | at most 2.5 ps | 2.37 | 2.25 |
 | converter_chain.lag_spread_deg, codes 16 to 48 | at most 2 deg | 3.09 | 3.36 |
 | mixers_operating_point.source_margin_v, extracted core | at least 0.05 V | 0.092 | 0.049 |
 | summing_node.summing_lag_30mhz_ps, extracted core | | 89.6 | 100.1 |
 
-The front-end supply figure above came from a front-end set state taken from the whole circuit,
-which left that bench settling. The set state of the front-end block benches comes again from
-the front end alone, as before (1.33 and 1.31 ps in the previous run).
+The front-end supply figure rose from 1.33 and 1.31 ps on the schematic core to 5.27 and 4.46 ps
+on the extracted core, with the front-end set state from either source. The cause was not
+isolated. The whole circuit's supply_pushing on the same extracted core is met at every corner.
 
 The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (SIGNOFF PASS):
 
@@ -103,27 +103,27 @@ The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (S
 
 Each ngspice run is one thread. The command benches split their codes into parts, each a
 transient from the set state settled at its first code, and run the parts side by side. The
-times below are wall times of each run in the same sign-off run, where eight runs and their
+times below are wall times of each run in the clean-clone CI run, where eight runs and their
 parts shared the 8 cores, so a bench with two parts used about two cores. A whole-circuit run
-costs 6.5 to 7 CPU-seconds per simulated nanosecond on this machine. The whole run took about 40
-minutes, over the 30-minute aim, and several runs take more than 10 minutes, which stands in
+costs 6.5 to 7 CPU-seconds per simulated nanosecond on this machine. `.ci/run` took 40 minutes,
+over the 30-minute aim, and several runs take more than 10 minutes, which stands in
 `signoff/pending` as run_time.
 
 | Bench | Simulated length | Wall time per run | Runs |
 |---|---|---|---|
-| steps | two parts, 76 and 84 ns | 1054 to 1179 s | 4 corners |
-| sweep | four parts of 76 ns | 919 s | tt |
-| supply | two parts of 36 ns | 548 to 641 s | 4 corners |
-| duty | 36 ns | 382 to 438 s | 8 seeds at tt |
-| power | 20 ns, reltol 1e-3 | 104 s | tt |
-| startup | 220 ns, reltol 1e-3 and 20 ps steps (now 253 ns) | 872 to 1011 s | 4 corners |
-| cmfb | .op and .ac | 9 to 10 s | 4 corners |
-| frontend_supply | 68 ns, front end only | 639 to 660 s | ss_cold, ss_hot |
-| converter_chain | converter alone, 3 codes | 235 to 267 s | ss_cold, ss_hot |
-| converter_supply | converter alone | 215 to 363 s | ss_cold, ss_hot |
+| steps | two parts, 76 and 84 ns | 1103 to 1239 s | 4 corners |
+| sweep | four parts of 76 ns | 809 s | tt |
+| supply | two parts of 36 ns | 578 to 672 s | 4 corners |
+| duty | 36 ns | 389 to 461 s | 8 seeds at tt |
+| power | 20 ns, reltol 1e-3 | 112 s | tt |
+| startup | 253 ns, reltol 1e-3 and 20 ps steps | 842 to 984 s | 4 corners |
+| cmfb | .op and .ac | 9 to 11 s | 4 corners |
+| frontend_supply | 68 ns, front end only | 536 to 547 s | ss_cold, ss_hot |
+| converter_chain | converter alone, 3 codes | 206 to 228 s | ss_cold, ss_hot |
+| converter_supply | converter alone | 217 to 271 s | ss_cold, ss_hot |
 | summing_node, mixers_operating_point | .op and .ac | under 10 s | ss_cold, ss_hot |
-| decoder | Icarus | under 1 s | once |
-| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | 617 s for the spec check | 4 corners |
+| decoder | Icarus | about 1 s | once |
+| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | 634 s for the spec check | 4 corners |
 
 ## Use
 
