@@ -32,7 +32,7 @@ XRINN level input_n VSS rppd w=0.5u l=39u b=0
 * First stage
 * Split the tail into one source per side and join the sources through rppd and cap_cmim. The
 * capacitor shorts the degeneration at the crossing's frequencies, so the stage has a zero that
-* leads part of the summing node's pole.
+* advances part of the summing node's pole.
 XMTAIL1P tail_first_p IB VSS VSS sg13_lv_nmos w=144u l=1u ng=18 ad=23.0p as=26.1p pd=163u ps=183u $ 9 units, 450 uA, 1 um against common-mode ripple
 XMTAIL1N tail_first_n IB VSS VSS sg13_lv_nmos w=144u l=1u ng=18 ad=23.0p as=26.1p pd=163u ps=183u $ 9 units, 450 uA
 XMIN1P first_n input_p tail_first_p VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=2.9p as=3.5p pd=22.9u ps=27.5u $ gm/Id 9 at ss_hot
@@ -62,9 +62,9 @@ XCNEUT2P link_p second_p cap_cmim w=3.3u l=3.3u $ about Cgd of the pair
 XCNEUT2N link_n second_n cap_cmim w=3.3u l=3.3u
 
 * Inverter coupling
-* Couple through about 45 fF into the inverters' feedback resistors. The short high-pass leads
+* Couple through about 45 fF into the inverters' feedback resistors. The short high-pass advances
 * the inverters' slow decision by about 60 ps at the slow corners and sets their bias within about
-* 1 ns. At 140 fF the lead was too small at ss_hot, and at 30 fF too large over all codes.
+* 1 ns. At 140 fF the advance was too small at ss_hot, and at 30 fF too large over all codes.
 XCCOUPLEP second_p coupled_p cap_cmim w=5.2u l=5.2u $ about 45 fF
 XCCOUPLEN second_n coupled_n cap_cmim w=5.2u l=5.2u
 
@@ -97,11 +97,11 @@ XMCROSSPN sense_p sense_n quiet well sg13_lv_pmos w=0.75u l=0.13u ng=1 ad=0.26p 
 * Buffer each side at half the first cut, so the inverters see less load, and cross-couple the
 * buffer outputs, so that the driver's edge follows both sides and not one side's common mode.
 XMBUFNP drive_p sense_n VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.58p pd=2.58u ps=5.16u $ half the first cut
-XMBUFPP drive_p sense_n quiet well sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.58p as=0.58p pd=5.16u ps=5.16u
+XMBUFPP drive_p sense_n quiet well sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.58p as=0.58p pd=5.16u ps=5.16u $ 1.5 x the NMOS
 XMBUFNN drive_n sense_p VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.29p as=0.58p pd=2.58u ps=5.16u
 XMBUFPN drive_n sense_p quiet well sg13_lv_pmos w=3u l=0.13u ng=3 ad=0.58p as=0.58p pd=5.16u ps=5.16u
 XMCROSSDRIVENP drive_p drive_n VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u $ half the buffer
-XMCROSSDRIVEPP drive_p drive_n quiet well sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMCROSSDRIVEPP drive_p drive_n quiet well sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u $ 1.5 x the NMOS
 XMCROSSDRIVENN drive_n drive_p VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMCROSSDRIVEPN drive_n drive_p quiet well sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 

@@ -309,7 +309,7 @@ crossing's delay over the stage before it.
      -
      -
      - 0.43 and 0.47
-     - 112 and 74 ps lead
+     - 112 and 74 ps advance
    * - Self-biased inverters
      - 66 and 27 uA
      - buffers at half the first cut
@@ -353,7 +353,7 @@ The attempts, in order:
      - each within 0.5 deg of the attempt it changed, or worse (stand-in)
    * - Shunt-feedback inverters (3 and 8 kohm feedback) as a linear stage, a second pair deciding
      - 7.4 and 8.4 deg (stand-in), because the inverters' gain-bandwidth at ss_hot is about 4 GHz
-   * - Inverter coupling cut from 140 to 45 fF, so its high-pass leads the slow decision
+   * - Inverter coupling cut from 140 to 45 fF, so its high-pass advances the slow decision
      - 3.86 deg at ss_hot and 3.43 deg at ss_cold (``converter_chain``). The whole circuit at ss_hot
        gave 4.32 deg error and 3.95 deg chain share, but the converter alone moved OUT 5.08 ps under
        the supply sine at ss_cold, with the second stage's loads on VDD
@@ -372,8 +372,8 @@ rail's ripple through the 200 ps of CMOS delay sets most of the figure. The seco
 on VDD added about 2 ps more, because the inverters took the supply sine as common mode and each
 buffer decides on one side alone.
 
-The short coupling leads by about 110 ps at ss_hot and 74 ps at ss_cold, because its lead
-follows the inverters' gain. The stand-in predicted too large a lead at ff_cold, but
+The short coupling advances by about 110 ps at ss_hot and 74 ps at ss_cold, because its advance
+follows the inverters' gain. The stand-in predicted too large an advance at ff_cold, but
 ``converter_chain`` there gives 1.61 deg with 45 fF against 1.59 deg with 80 fF, and every stage
 still limits.
 
@@ -461,7 +461,7 @@ ss_hot, OUT moved 1.35 and 1.72 ps at codes 0 and 32, and the inverters decided 
 after their inputs crossed (``converter_probe``).
 
 The quiet rail's corner is 9 MHz, so the buffers and driver, at 190 to 220 ps, meet the plan's
-rail alternative. The slope and decision rows are the cost of the high-pass lead, which moves the
+rail alternative. The slope and decision rows are the cost of the high-pass advance, which moves the
 inverter input's crossing about 110 ps ahead of the second stage's, where the slope is smaller.
 The whole circuit's phase settles within 0.1 deg of its final value 2.7 to 4.0 ns after a code
 registers at ss_hot, and 1.7 to 3.5 deg remain in the first whole period after a quadrant
@@ -729,12 +729,14 @@ last time point, a whole number of clock, divider and update periods after the s
 one ``.ic`` a node. A bench then starts on the settled waveform and needs 12 ns instead of 20 ns
 before its first code. At t = 0 the decoder's bridges still start from 0 V and reach the
 code-0 segment levels 50 ps later, which disturbs the converter's couplings. After a tt snapshot
-the output phase still drifted by 0.065 deg over the first 13 ns (steps at tt, two parts).
+the output phase still drifted by 0.065 deg over the first 13 ns (steps at tt, two parts, schematic
+core).
 
 A part that opened on a code far from code 0 and jumped there at the first update edge did not
 settle in 12 ns. At ss_cold the summing node's phase was still moving by 0.2 to 0.5 deg a period
 10 ns after a jump from code 0 to code 65, and a jump from code 0 to code 96 left the window
-drifting by 0.105 deg, so the bench refused (steps at ss_cold, three parts, first converter). A
+drifting by 0.105 deg, so the bench refused (steps at ss_cold, three parts, first converter,
+extracted core). A
 large code step changes which input pairs load the triangles, and the integrators follow with
 their differential leak of 12 to 15 ns. Each part now opens on a code with a set state of its
 own, settled there for 80 ns: codes 0, 32 and 64 at every corner, and codes 128 and 192 at tt for
@@ -744,7 +746,7 @@ front-end subset, ``tb/blocks/frontend_state.inc``.
 
 Trapezoidal integration at reltol 1e-4 moved the stepped phases by at most 0.023 deg against
 gear once a common offset was removed, and ran 7% faster (steps at ss_cold, two parts, first
-converter). The benches keep gear, because the kit's devices often stop on too small a timestep
+converter, extracted core). The benches keep gear, because the kit's devices often stop on too small a timestep
 without it (Tools and traps, section ngspice), and 7% does not pay for that risk.
 
 Simulation time
@@ -779,14 +781,14 @@ A reltol of 1e-3 with steps of up to 10 ps ran the stepped bench in 574 s at tt 
 ss_cold, against 1075 s and 1036 s at 1e-4 and 5 ps, but moved the stepped phases by up to
 0.11 deg at tt and 0.10 deg at ss_cold once a common offset was removed, and one window at tt
 drifted by 0.159 deg, so the bench refused its figures (steps at tt and ss_cold, both settings,
-first converter). The repeat row needs 0.1 deg, so the stepped, sweep, supply and duty benches
+first converter, schematic core). The repeat row needs 0.1 deg, so the stepped, sweep, supply and duty benches
 keep 1e-4 and 5 ps. The start-up bench, which judges edges to 1 deg, and the power bench, which
 averages current, take 1e-3. At ss_hot the start-up bench then ran 253 ns in 559 s.
 
 Since no solver setting brings a 156 ns stepped run within 10 minutes, the command benches now
 split their codes into parts, each a transient of its own from the set state, and run the parts
 side by side. The stepped bench in two parts from a set state of every node (below) gave phases
-within 0.08 deg of the single run at tt, offset removed, in 502 s a part.
+within 0.08 deg of the single run at tt, offset removed, in 502 s a part (schematic core).
 
 Planted faults
 --------------
@@ -991,8 +993,8 @@ converter 1.46 deg at ff_cold. The chain's share rose to 6.11 deg at ss_hot, and
 node's own error to 1.2 to 1.5 deg from 0.4 to 0.8 deg. The summing node lags 100 ps at ss_hot
 on the extracted core against 81 ps on the schematic, and the inverters see 0.41 to 1.64 mV/ps.
 The three-stage converter on the extracted core with the first of these set states gave 3.74 deg
-at ss_cold with a summing-node error of 1.52 deg (steps at ss_cold, two parts), so the larger
+at ss_cold with a summing-node error of 1.52 deg (steps at ss_cold, two parts, extracted core), so the larger
 summing-node error comes with the extracted core and the new bench, not with the converter. Which
 of the extracted load and the shorter settle before each part's first code causes it was not
-isolated, and the 45 fF lead coupling was not sized again for the extracted load.
+isolated, and the 45 fF advancing coupling was not sized again for the extracted load.
 

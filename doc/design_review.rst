@@ -249,8 +249,8 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
      - The steps bench's inverter_bias_settle_ns figure.
    * - E9
      - The two-stage converter meets its tail and supply rows through a 45 fF inverter coupling
-       whose high-pass leads the slow decision by about 110 ps at ss_hot and 74 ps at ss_cold.
-       The lead follows the inverters' gain, not a drawn time constant, and it puts the inverter
+       whose high-pass advances the slow decision by about 110 ps at ss_hot and 74 ps at ss_cold.
+       The advance follows the inverters' gain, not a drawn time constant, and it puts the inverter
        input's crossing where the slope is 1.0 to 1.8 mV/ps.
      - Serious
      - Open. A decision within 50 ps needs about 5 mV/ps at the inverter input, which two stages

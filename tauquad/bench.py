@@ -339,11 +339,9 @@ def steps():
 
 
 def sweep():
-    # Keep a lead-in code's first measurement, in the part where it follows its usual step
     results = []
     for slots, columns in simulate("sweep", ["v(out)"]):
-        measured = [code for code, _ in results]
-        results.extend(result for result in code_phases(slots, columns, periods=2) if result[0] not in measured)
+        results.extend(code_phases(slots, columns, periods=2))
     codes = [code for code, _ in results]
     phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
     for code, value in zip(codes, phases):

@@ -30,7 +30,6 @@ def test_parallel_fingers_add_up():
         "X1 B G A VSS sg13_lv_nmos ad=5p pd=6u as=7p ps=8u w=6u l=2u pre_layout=0\n"
         "C0 A VSS 1f\n") + FOOTER
     merged, counts = merge(text)
-    print(merged)
     assert (counts["fingers"], counts["devices"], counts["dummies"]) == (2, 1, 0)
     device = devices(merged)[0]
     assert "w=12u" in device and "ng=2" in device
@@ -101,7 +100,6 @@ def test_series_resistors_are_joined():
         "R2 n2 G 30\n"
         "C0 n1 VSS 2f\n") + FOOTER
     merged, counts = merge(text)
-    print(merged)
     resistors = [line.split() for line in merged.splitlines() if line.startswith("R")]
     assert (counts["resistors_before"], counts["resistors"]) == (3, 1)
     assert set(resistors[0][1:3]) == {"A", "G"} and float(resistors[0][3]) == pytest.approx(60)
@@ -129,7 +127,6 @@ def test_device_between_resistors_stays():
         "R1 n1 n2 20\n"
         "R2 n2 G 30\n") + FOOTER
     merged, counts = merge(text)
-    print(merged)
     assert counts["resistors"] == 2
     assert any(line.split()[1:4] == ["n1", "G", "50"] for line in merged.splitlines() if line.startswith("R"))
 
@@ -153,7 +150,6 @@ def test_quiet_couplings_go_to_ground():
         "C3 A B 4f\n"
         "C4 VBU VSS 5f\n") + FOOTER
     merged, counts = merge(text)
-    print(merged)
     found = capacitors(merged)
     assert found[frozenset(("A", "VSS"))] == pytest.approx(6e-15)
     assert found[frozenset(("A", "B"))] == pytest.approx(4e-15)
@@ -191,7 +187,6 @@ def test_far_couplings_split_to_ground():
         "C1 A B 3f\n"
         "C2 D VSS 1f\n") + FOOTER
     merged, counts = merge(text, signal=["IN_.*"])
-    print(merged)
     found = capacitors(merged)
     assert frozenset(("A", "D")) not in found
     assert found[frozenset(("A", "VSS"))] == pytest.approx(2e-15)
@@ -233,7 +228,6 @@ def test_devices_take_schematic_names_and_sides():
         "X1 xu0_tail G B VSS sg13_lv_nmos ad=0.19p pd=1.38u as=0.3p ps=2u w=1u l=2u\n"
         "X2 VSS A xu0_tail VSS sg13_lv_nmos ad=0.3p pd=2u as=0.3p ps=2u w=1u l=2u\n") + FOOTER
     merged, counts = merge(text, schematic=SCHEMATIC)
-    print(merged)
     lines = {line.split()[0]: line.split() for line in devices(merged, "x")}
     assert counts["named"] == 2
     assert lines["xu0.xsource"][1:4] == ["B", "G", "xu0_tail"]

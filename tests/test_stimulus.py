@@ -39,7 +39,7 @@ def test_every_part_opens_on_a_settled_code(bench):
 
 
 def test_sweep_takes_every_eighth_code():
-    codes = {slot.code for slots in stimulus.parts_of("sweep") for slot in slots}
+    codes = [slot.code for slots in stimulus.parts_of("sweep") for slot in slots]
     assert sorted(codes) == list(range(0, 256, 8))
 
 

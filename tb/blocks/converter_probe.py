@@ -41,7 +41,7 @@ def delays(reference, edges):
     """Mean time from each reference crossing to its edge, in ps.
 
     Take the first edge after a quarter period before the crossing, because the inverter coupling
-    leads the second stage's crossing.
+    advances the second stage's crossing.
     """
     early = reference - PERIOD / 4
     gaps = [edges[edges >= t][0] - r for t, r in zip(early, reference) if np.any(edges >= t)]

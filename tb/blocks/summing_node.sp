@@ -83,7 +83,7 @@ echo "summing_node: ac sweep"
 ac dec 40 1e7 2e10
 
 * Take the phase delay of the summing node from the mixer pins at 30 and 200 MHz
-* Leave the converter stages to the chain bench, because their input coupling leads the phase here.
+* Leave the converter stages to the chain bench, because their input coupling advances the phase here.
 let pins = v(in_i_p) - v(in_i_n)
 let summing = (v(sum_p) - v(sum_n)) / pins
 meas ac summing_phase_slow find vp(summing) at=3e7

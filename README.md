@@ -104,8 +104,11 @@ The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (S
 Each ngspice run is one thread. The command benches split their codes into parts, each a
 transient from the set state settled at its first code, and run the parts side by side. The
 times below are wall times of each run in the clean-clone CI run, where eight runs and their
-parts shared the 8 cores, so a bench with two parts used about two cores. A whole-circuit run
-costs 6.5 to 7 CPU-seconds per simulated nanosecond on this machine. `.ci/run` took 40 minutes,
+parts shared the 8 cores, so a bench with two parts used about two cores. signoff and the
+benches print no CPU time, so the CPU time of a run is about its wall time times its number of
+parts where the cores are shared evenly. A whole-circuit run costs 6.5 to 7 CPU-seconds per
+simulated nanosecond on this machine (``rusage`` of a 15 ns power run at tt, and the stepped runs
+at tt and ss_cold, schematic and extracted core). `.ci/run` took 40 minutes,
 over the 30-minute aim, and several runs take more than 10 minutes, which stands in
 `signoff/pending` as run_time.
 
