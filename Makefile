@@ -39,12 +39,12 @@ crossed:
 	signoff sim tb/crossed/crossed.toml $(CROSSED_BENCHES) --corner ss_cold_high,ff_hot_low,ss_cold_bcs,ff_cold_wcs -j $(JOBS) --out build/work/crossed
 
 # Build from source, run the tests and the whole sign-off, then print what is open
-# Run the drawn core's sign-off beside the whole circuit's on two jobs, since most of it is DRC and LVS
+# Run the drawn core's sign-off beside the whole circuit's on one job, since most of it is DRC and LVS
 test: rtl extracted
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@echo "test: signoff run signoff/mixers.toml in the background, log in build/mixers_signoff.log"
-	signoff run signoff/mixers.toml -j 2 > build/mixers_signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/mixers.toml -j 1 > build/mixers_signoff.log 2>&1 & core=$$!; \
 	signoff run signoff/tauquad.toml -j $(JOBS); whole=$$?; \
 	wait $$core; mixers=$$?; \
 	echo "Sign-off of the drawn core (signoff/mixers.toml):"; cat build/mixers_signoff.log; \

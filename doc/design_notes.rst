@@ -711,6 +711,20 @@ signoff/tauquad.toml startup --corner ss_hot``, extracted core). A run cut to 22
 final window at ss_hot drifting by 0.139 deg between its halves, and the bench refused its figure
 (``make test`` in the work tree), so the run ends at 253 ns again.
 
+The start-up bench judged each edge against the phase of its own last 30 ns, so it had to run
+until the circuit had settled to about 0.1 deg, 253 ns, which took 842 to 984 s in CI. It now runs
+two transients side by side: the start-up from zero, and 16 ns from the set state at code 0,
+whose phase is the settled phase. The start-up run has to come within 0.5 deg of that phase in
+its last 10 ns, and is judged to 1 deg before that. Both runs take the trapezoidal rule at reltol
+1e-3 with steps of up to 20 ps, which ran the old 253 ns bench in 628 s at ss_hot against 895 s
+at 3e-4 and 10 ps, with the same figure, 144.37 ns (``startup`` at ss_hot, two scratch decks).
+Against the set state's phase the output at ss_hot stood 0.67 deg off at 170 to 178 ns and
+0.48 deg off at 178 to 186 ns, so a run to 190 ns was refused (341 s) and the run ends at 200 ns.
+Measured against the old bench's final window instead, the same decay read 0.62 and 0.45 deg in
+the 8 ns bins from 174 and 182 ns, so the set state's phase is the phase that the start-up
+approaches, to about 0.05 deg. The divider may come up in either of its two states, half a period apart, so
+the bench wraps each edge's error into half a period and says which state it found.
+
 Set state
 ---------
 
@@ -790,6 +804,40 @@ split their codes into parts, each a transient of its own from the set state, an
 side by side. The stepped bench in two parts from a set state of every node (below) gave phases
 within 0.08 deg of the single run at tt, offset removed, in 502 s a part (schematic core).
 
+The trapezoidal rule at reltol 3e-4 with steps of up to 10 ps runs the whole circuit about 1.7
+to 2 times faster than gear at 1e-4 and 5 ps. On a 12 ns run from the code-32 set state at tt,
+gear at 5 ps put the output edges 0.34 ps later than the trapezoidal rule at 2 ps, the
+trapezoidal rule at 10 ps 0.33 ps later, and gear at 10 ps 0.87 ps later, in 91, 46 and 71 s of
+analysis (scratch decks through ``signoff sim``). Gear and the trapezoidal rule at 2 ps agreed
+within 0.06 ps. The stepped bench with the trapezoidal rule moved the stepped phases by at most
+0.010 deg at tt, 0.003 deg at ss_cold and 0.003 deg at ss_hot against gear, offset removed, and
+the other figures by at most 0.006 deg and 0.01%, in 307 to 328 s a part against 534 to 577 s (steps
+at the three corners with both solvers, two parts each, extracted core, other runs sharing the
+cores). ff_cold was not compared. The whole-circuit command benches, duty, power and the
+converter and front-end supply benches now use it, and the set states were settled again with it.
+
+The monotonic row's codes were stepped in two transients, 62 and 63 in one and 64, 65 and 80 in the
+other, although the row asks for one. The stepped bench now runs codes 0, 16, 32, 48, 62, 63, 64,
+65 and 80 in its first part and 0, 3, 4, 96, 128, 160, 192, 224 and 0 in its second, both from the
+code-0 set state, and the repeat row compares the two code-0 windows of the second part.
+
+With the trapezoidal rule the decoder's co-simulation reported a time reversal in the stepped
+bench at ff_cold and in the sweep at tt (``Error: time reversal (2.711e-08->2.710880281e-08) in
+Icarus Shim VPI!``), which gear at 5 ps never did. The analog solver rejected its step just after
+the decoder's outputs changed at 27.11 ns and went back 1.2 ps, which the Icarus shim cannot
+follow. The same report came with slower output bridges and without ``xtrtol`` (three 30 ns
+scratch runs at ff_cold). No decoder input changes within that 1.2 ps, since UPD_CLK reaches
+Icarus at 27.10 ns, so the decoder's state is the same at both times. The command benches now
+accept such a report only where the step back is under 5 ps and no decoder input changes within
+5 ps of it, print it, and refuse any other. Duty and power became command benches for that
+reason, since signoff voids a deck run on any ngspice error.
+
+In CI the first eight runs that signoff starts are the stepped and supply runs, which had two
+parts each, so 16 ngspice processes shared 8 cores and each stepped run took about twice its
+parts' time. The supply bench now steps codes 0 and 32 in one 64 ns transient, with a window
+that opens 7.3 ns after each code registers and spans 20.7 ns. At ss_cold it gave 4.05 ps in
+248 s of CPU against 4.10 ps in two parts (``supply`` at ss_cold, extracted core).
+
 Planted faults
 --------------
 
@@ -803,12 +851,15 @@ integrator), so that slip is the planted circuit fault.
 Crossed corners
 ---------------
 
-Each block's shortest bench was run once at four crossed corners, outside CI, with ``make crossed``
-on the schematic: ss at -10 C and 1.32 V (ss_cold_high), ff at 105 C and 1.08 V (ff_hot_low), ss at
--10 C and 1.08 V with the bcs passives (ss_cold_bcs), and ff at -10 C and 1.32 V with the wcs
-passives (ff_cold_wcs). The corners live in ``tb/crossed/crossed.toml``, a configuration that
-``make test`` does not run. Five benches ran at each corner: cmfb, bias_headroom,
-mixers_operating_point, summing_node and converter_chain.
+Each block's shortest bench runs once at four crossed corners, outside CI, with ``make crossed``:
+ss at -10 C and 1.32 V (ss_cold_high), ff at 105 C and 1.08 V (ff_hot_low), ss at -10 C and
+1.08 V with the bcs passives (ss_cold_bcs), and ff at -10 C and 1.32 V with the wcs passives
+(ff_cold_wcs). The corners live in ``tb/crossed/crossed.toml``, a configuration that ``make test``
+does not run. Five benches run at each corner: cmfb, bias_headroom, mixers_operating_point,
+summing_node and converter_chain. The table gives the run on the two-stage converter, the
+start-up boosts and the extracted mixers core (``make crossed JOBS=3``). The first run, on the
+first converter and the schematic core, gave the same cmfb, mixers and bias figures to within
+2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -839,26 +890,49 @@ mixers_operating_point, summing_node and converter_chain.
      - 191
      - 55
    * - bias_headroom, replica feed margin (mV)
-     - 413
-     - 45
+     - 414
+     - 47
      - 25
      - 459
+   * - bias_headroom, integrator tail cascode margin (mV)
+     - 172
+     - -115
+     - -100
+     - 175
+   * - bias_headroom, integrator unit source margin (mV)
+     - -49
+     - 74
+     - 45
+     - -1
+   * - bias_headroom, divider tail margin (mV)
+     - 24
+     - 23
+     - -25
+     - 111
    * - converter_chain, lag spread over codes 16 to 48 (deg)
-     - 2.75 to 5.09 over the four corners, worst at ss_cold_bcs
-     -
-     -
-     -
+     - 1.69
+     - 3.25
+     - 3.40
+     - 1.23
+   * - converter_chain, level replica feed margin (mV)
+     - -141
+     - -166
+     - -154
+     - -122
    * - summing_node, lag at 30 MHz (ps)
-     - 72.1
-     - 86.7
-     - 77.8
-     - 76.6
+     - 87.5
+     - 105.7
+     - 93.1
+     - 92.3
 
-The cmfb bench refused its figure at ff_hot_low, where the integrator outputs sat 10.2 mV off
+The cmfb bench refuses its figure at ff_hot_low, where the integrator outputs sit 10.2 mV off
 VCM_INT at SET = 8 and 16.0 mV at SET = 15, and at ss_cold_bcs, 15.9 mV off at SET = 15. The check
 allows 10 mV. At ff_hot_low the mixers' cascode falls 14 mV into triode and the unit source keeps
-only 19 mV, and the bias reference cascode sits 3 mV inside its saturation voltage. None of these
-is mended yet. Each stands in ``signoff/pending``.
+only 19 mV, the bias reference cascode sits 3 mV inside its saturation voltage, and the integrator
+tail cascode 115 mV. At ss_cold_bcs the replica feed keeps 25 mV, the divider tail falls 25 mV into
+triode, and the converter's lag spread reaches 3.40 deg against 2 deg. The converter's level replica
+feed sits 122 to 166 mV in triode at all four. None of these is mended. Each stands in
+``signoff/pending``.
 
 Mixers layout
 -------------

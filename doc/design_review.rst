@@ -277,8 +277,12 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
        the inverter inputs' by 1.4 ps, so the drift lies in the converter's 10 and 12 ns couplings
        and its rails, which the set state does not hold.
      - Moderate
-     - Open. With a set state of every node the gap reads 0.265, 0.575, 0.924 and 0.197 deg at
-       tt, ss_cold, ss_hot and ff_cold (``make test``, extracted core), so the drift is not the
-       set state's. The repeated code follows a 32-code step and is measured 4.3 ns later, while
-       the phase settles 3 to 4 ns after such a step (E11).
+     - Open at ss_cold. With a set state of every node the gap read 0.265, 0.575, 0.924 and
+       0.197 deg at tt, ss_cold, ss_hot and ff_cold, and the first code-0 window still drifted by
+       up to 0.06 deg/ns at ss_hot, because one 80 ns settle run from tt's levels had not reached
+       the slow corners' steady state. Settled once more from those levels, the set states hold
+       the first window within 0.01 deg, and the gap reads 0.050, 0.120, 0.040 and 0.057 deg
+       (``make test`` in the work tree, extracted core). At ss_cold the
+       repeated code follows the step from code 224 and still moves by about 0.04 deg across its
+       window (E11).
      - The repeat row at every corner.

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -76,12 +77,34 @@ def code_phases(slots, columns, periods):
     return results
 
 
+# Power bench, ten output cycles after 8 ns from the code-32 set state
+POWER_WINDOW_NS = (8.0, 18.0)
+
+# Start-up bench
+# Relax reltol to 1e-3 with steps of up to 20 ps in both of its runs, because the row judges edges
+# to 1 deg (2.8 ps). At ss_hot a 253 ns run took 628 s against 895 s at 3e-4 and 10 ps, with the
+# same figure to 0.001 ns.
+STARTUP_SOLVER = ".option method=trap reltol=1e-3"
+STARTUP_STEP = "20p"
+STARTUP_RAMP_NS = 20.0
+STARTUP_TOLERANCE_DEG = 1.0
+STARTUP_CONFIRM_NS = 10.0
+STARTUP_CONFIRM_DEG = 0.5
+
 # Stepped bench
 STEPS_MONOTONIC = [0, 16, 32, 48, 62, 63, 64, 65, 80]
 SUMMING = ("v(xdut.sum_p)", "v(xdut.sum_n)")
 INVERTER_IN = ("v(xdut.xconverter.coupled_p)", "v(xdut.xconverter.coupled_n)")
 INVERTER_OUT = ("v(xdut.xconverter.sense_p)", "v(xdut.xconverter.sense_n)")
 STEPS_SAVED = ["v(out)", *SUMMING, *INVERTER_IN, *INVERTER_OUT]
+
+
+# Solver of the whole-circuit transients
+# Integrate by the trapezoidal rule at reltol 3e-4 with steps of up to 10 ps, which runs about 1.7
+# to 2 times faster than gear at 1e-4 and 5 ps and puts the output edges as close to a run with 2 ps
+# steps (0.3 ps late, against 0.34 ps for gear at 5 ps). Gear at 10 ps put them 0.85 ps late.
+SOLVER = ".option method=trap reltol=3e-4"
+MAXIMUM_STEP = "10p"
 
 
 def state_file(code):
@@ -92,11 +115,13 @@ def state_file(code):
     return path
 
 
-def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0, supply="{vdd}", sources=None):
+def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0, supply="{vdd}", sources=None,
+                       from_zero=False, solver=SOLVER, maximum_step=MAXIMUM_STEP):
     """Write a whole-circuit deck around the netlist and header that signoff gives.
 
     With saved nodes the deck writes their waveforms to NAME.txt. Without, it keeps every
-    vector from stored_from_ns on and writes them to NAME.raw in ASCII.
+    vector from stored_from_ns on and writes them to NAME.raw in ASCII. A deck from zero starts
+    with every node at 0 V and no set state.
     """
     fixture = (ROOT / "tb" / "whole_circuit.inc").read_text()
     decoder = ROOT / "build" / "decoder" / "decoder_cosim.vvp"
@@ -109,23 +134,26 @@ def whole_circuit_deck(folder, name, slots, saved=None, stored_from_ns=0.0, supp
         link.symlink_to(decoder)
     fixture = fixture.replace("$ROOT/build/decoder/decoder_cosim.vvp", "./decoder_cosim.vvp")
     stop = slots[-1].end_ns + 1.0
-    say(f"{name}: codes {' '.join(str(slot.code) for slot in slots)}, {stop:g} ns from the set state")
+    start = "zero" if from_zero else "the set state"
+    say(f"{name}: codes {' '.join(str(slot.code) for slot in slots)}, {stop:g} ns from {start}")
+    initial = " uic" if from_zero else ""
     if saved:
         output = [f"save {' '.join(saved)}",
-                  f"tran 2p {stop:g}n 0 5p",
+                  f"tran 2p {stop:g}n 0 {maximum_step}{initial}",
                   f"wrdata {name}.txt {' '.join(saved)}"]
     else:
         output = ["set filetype=ascii",
-                  f"tran 2p {stop:g}n {stored_from_ns:g}n 5p",
+                  f"tran 2p {stop:g}n {stored_from_ns:g}n {maximum_step}{initial}",
                   f"write {name}.raw"]
     lines = [f"* Tauquad {name}",
              f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {ROOT / 'cells' / 'tauquad_analog.spice'}",
              fixture,
-             state_file(slots[0].code).read_text(),
+             "" if from_zero else state_file(slots[0].code).read_text(),
              *(sources or stimulus.code_sources(slots)),
              f"vsupply vdd_pad 0 {supply}",
+             solver,
              ".control",
              "set num_threads=1",
              "set xtrtol=7",
@@ -168,6 +196,38 @@ FAILURES = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\
                       r"interrupted due to error|Unable to open input file", re.M)
 
 
+# Co-simulation time reversals
+# The trapezoidal rule sometimes rejects the analog step just after the decoder's outputs change,
+# and the Icarus shim then reports that it cannot step back to the earlier time. Accept such a
+# report only where the step back is under 5 ps and no decoder input changes within 5 ps of it,
+# so the decoder's state is the same at both times. Inputs reach Icarus 100 ps after their
+# analog edges: UPD_CLK at 3 and 5 ns and the codes at 1.025 ns, each modulo the update period.
+REVERSAL = re.compile(r"^Error: time reversal \((\S+)->(\S+)\) in Icarus Shim VPI!\s*$", re.M)
+DECODER_INPUT_NS = (1.125, 3.1, 5.1)
+REVERSAL_LIMIT = 5e-12
+
+
+def harmless_reversal(before, after):
+    """A step back of the analog time over which no decoder input changes."""
+    if not 0.0 < before - after < REVERSAL_LIMIT:
+        return False
+    period = stimulus.UPDATE_PERIOD_NS * 1e-9
+    for offset in DECODER_INPUT_NS:
+        nearest = offset * 1e-9 + period * round((after - offset * 1e-9) / period)
+        if after - REVERSAL_LIMIT <= nearest <= before + REVERSAL_LIMIT:
+            return False
+    return True
+
+
+def reversals(text):
+    """Split the shim's time-reversal reports into harmless ones and others, and drop them from the log text."""
+    accepted, refused = [], []
+    for match in REVERSAL.finditer(text):
+        before, after = float(match.group(1)), float(match.group(2))
+        (accepted if harmless_reversal(before, after) else refused).append((before, after))
+    return accepted, refused, REVERSAL.sub("", text)
+
+
 def run_ngspice(decks, folder):
     """Run ngspice on each deck side by side in the run folder, and fail on any error reported."""
     started = time.time()
@@ -182,10 +242,18 @@ def run_ngspice(decks, folder):
         code = process.wait()
         handle.close()
         text = (folder / f"{deck.stem}.log").read_text(errors="replace")
-        bad = FAILURES.findall(text)
+        accepted, refused, text = reversals(text)
+        for before, after in accepted:
+            say(f"{deck.name}: co-simulation stepped back from {before * 1e9:.5f} to {after * 1e9:.5f} ns, "
+                f"where no decoder input changes; accepted")
+        bad = FAILURES.findall(text) + [f"time reversal from {before * 1e9:.5f} to {after * 1e9:.5f} ns"
+                                        for before, after in refused]
         if code or bad:
             problems.append(f"{deck.name} (exit {code}): {' | '.join(bad[:3])}")
         say(f"ngspice finished {deck.name} after {time.time() - started:.0f} s")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    say(f"{len(decks)} ngspice runs used {used.ru_utime + used.ru_stime:.0f} s of CPU in "
+        f"{time.time() - started:.0f} s")
     if problems:
         raise BenchError(f"ngspice failed on {'; '.join(problems)}; see the logs in {folder}")
 
@@ -291,10 +359,11 @@ def steps():
     codes = [code for code, _ in results]
     phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
 
-    # Compare the last code with the first, since every part starts from the same set state
-    if codes[0] != codes[-1]:
-        raise BenchError("the steps bench does not end on the code it starts with")
-    repeat_gap = (phases[-1] - phases[0] + 180.0) % 360.0 - 180.0
+    # Compare the last code with the opening code of its own transient
+    opening = len(results) - len(parts[-1][0])
+    if codes[opening] != codes[-1]:
+        raise BenchError("the last part of the steps bench does not end on the code it opens with")
+    repeat_gap = (phases[-1] - phases[opening] + 180.0) % 360.0 - 180.0
     measured = {}
     for code, value in zip(codes[:-1], phases[:-1]):
         measured.setdefault(code, value)
@@ -384,13 +453,26 @@ def settle():
     figure("settled_ns", stop)
 
 
-# Deck benches with a post script
 def duty():
-    columns = read_columns(run_folder() / "duty.txt", ["v(out)"])
-    results = code_phases(stimulus.slots_of("duty"), columns, periods=4)
+    """Duty cycle at codes 0 and 32, with the mismatch of the sample that signoff gives."""
+    results = []
+    for slots, columns in simulate("duty", ["v(out)"]):
+        results.extend(code_phases(slots, columns, periods=4))
     for code, window in results:
         figure(f"duty_code_{code}_pct", window.duty_pct)
     figure("deviation_max_pct", max(abs(window.duty_pct - 50.0) for _, window in results))
+
+
+def power():
+    """Supply power at code 32, averaged over ten output cycles, load buffers excluded."""
+    (slots, columns), = simulate("power", ["v(vdd_pad)", "i(vsupply)"])
+    start, stop = POWER_WINDOW_NS[0] * 1e-9, POWER_WINDOW_NS[1] * 1e-9
+    time_points = columns["time"]
+    inside = (time_points >= start) & (time_points <= stop)
+    if time_points[-1] < stop or inside.sum() < 100:
+        raise BenchError("the power run does not cover its averaging window")
+    drawn = -columns["v(vdd_pad)"][inside] * columns["i(vsupply)"][inside]
+    figure("power_mw", 1e3 * INTEGRATE(drawn, time_points[inside]) / (time_points[inside][-1] - time_points[inside][0]))
 
 
 def edge_deviation(edges, start, stop):
@@ -407,7 +489,7 @@ def edge_deviation(edges, start, stop):
 
 
 def supply():
-    # Ripple the supply by 20 mV pp at 100 MHz from the start of each part
+    # Ripple the supply by 20 mV pp at 100 MHz from the start of the run
     worst = 0.0
     for slots, columns in simulate("supply", ["v(out)"], supply="sin({vdd} 10m 100meg)"):
         rising, falling = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
@@ -424,38 +506,62 @@ def supply():
 
 
 def startup():
-    """Time from the end of the supply ramp until every edge lies within 1 deg of its final phase."""
-    columns = read_columns(run_folder() / "startup.txt", ["v(out)"])
-    slot = stimulus.slots_of("startup")[0]
-    ramp_end = 20e-9
-    final_start, final_stop = (slot.end_ns - 30.0) * 1e-9, slot.end_ns * 1e-9
+    """Time from the end of the supply ramp until every edge lies within 1 deg of the settled phase.
 
-    # Refuse a final window that still drifts
-    phase.measure(columns["time"], columns["v(out)"], CORNER_VDD / 2, final_start, 28, FREQUENCY,
-                  stimulus.REFERENCE_NS * 1e-9)
-    rising, falling = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
-    last_bad = ramp_end
-    for edges in (rising, falling):
-        final = [t for t in edges if final_start <= t < final_stop]
-        if len(final) < 20:
-            raise BenchError("too few edges in the final window")
-        final_phase = np.angle(np.mean(np.exp(2j * math.pi * FREQUENCY * np.array(final))))
-        for t in edges:
-            if t < ramp_end or t >= final_stop:
-                continue
-            error = math.degrees((2 * math.pi * FREQUENCY * t - final_phase + math.pi) % (2 * math.pi) - math.pi)
-            if abs(error) > 1.0:
-                last_bad = max(last_bad, t)
-        # A period with no edge counts as unsettled
-        gaps = np.diff([t for t in edges if ramp_end <= t < final_stop])
-        for index in np.nonzero(gaps > 1.5 * PERIOD_NS * 1e-9)[0]:
-            last_bad = max(last_bad, [t for t in edges if ramp_end <= t < final_stop][index + 1])
-    if last_bad > final_start:
-        raise BenchError(f"the output is still unsettled at {last_bad * 1e9:.2f} ns, inside the final window")
+    The settled phase comes from a short transient from the set state at code 0, run beside the
+    start-up transient, so the start-up run needs to last only until it has reached that phase.
+    The divider may come up in either of its two states, which differ by half a period.
+    """
+    folder = run_folder()
+    rise = stimulus.slots_of("startup")[0]
+    settled = stimulus.slots_of("startup_reference")
+    solver = dict(solver=STARTUP_SOLVER, maximum_step=STARTUP_STEP)
+    decks = [whole_circuit_deck(folder, "startup", [rise], ["v(out)"], supply=f"pwl(0 0 {STARTUP_RAMP_NS:g}n {{vdd}})",
+                                from_zero=True, **solver),
+             whole_circuit_deck(folder, "startup_reference", settled, ["v(out)"], **solver)]
+    run_ngspice(decks, folder)
+    columns = read_columns(folder / "startup.txt", ["v(out)"])
+    reference = read_columns(folder / "startup_reference.txt", ["v(out)"])
+
+    # Take the settled phase of each edge from the reference window
+    window = phase.measure(reference["time"], reference["v(out)"], CORNER_VDD / 2, settled[0].window_ns * 1e-9,
+                           4, FREQUENCY, stimulus.REFERENCE_NS * 1e-9)
+    say(f"settled phase {window.phase_deg:.3f} deg, duty {window.duty_pct:.2f} %")
+    settled_edges = phase.crossings(reference["time"], reference["v(out)"], CORNER_VDD / 2)
+    edges = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
+    ramp_end, stop = STARTUP_RAMP_NS * 1e-9, (rise.end_ns + 1.0) * 1e-9
+    last_bad, halves = ramp_end, set()
+    for name, settled_times, times in zip(("rising", "falling"), settled_edges, edges):
+        chosen = [t for t in settled_times if settled[0].window_ns * 1e-9 <= t < settled[0].end_ns * 1e-9]
+        if len(chosen) < 4:
+            raise BenchError(f"too few {name} edges in the reference window")
+        target = np.angle(np.mean(np.exp(2j * math.pi * FREQUENCY * np.array(chosen))))
+        times = np.array([t for t in times if ramp_end <= t < stop])
+        if times.size < 20:
+            raise BenchError(f"only {times.size} {name} edges after the supply ramp")
+
+        # Wrap each edge's error into half a period, since the divider may lock in its other state
+        error = np.degrees((2 * math.pi * FREQUENCY * times - target + math.pi) % (2 * math.pi) - math.pi)
+        late = times >= stop - STARTUP_CONFIRM_NS * 1e-9
+        halves.add(bool(abs(np.mean(error[late])) > 90.0))
+        error = (error + 90.0) % 180.0 - 90.0
+        if np.any(np.abs(error[late]) > STARTUP_CONFIRM_DEG):
+            raise BenchError(f"{name} edges stand {np.abs(error[late]).max():.2f} deg off the settled phase in "
+                             f"the last {STARTUP_CONFIRM_NS:g} ns of the run")
+        bad = times[np.abs(error) > STARTUP_TOLERANCE_DEG]
+        if bad.size:
+            last_bad = max(last_bad, bad[-1])
+
+        # Count a period with no edge as unsettled
+        gaps = np.nonzero(np.diff(times) > 1.5 * PERIOD_NS * 1e-9)[0]
+        if gaps.size:
+            last_bad = max(last_bad, times[gaps[-1] + 1])
+    say(f"divider in the {'other' if True in halves else 'same'} state as the set state")
     figure("settle_ns", (last_bad - ramp_end) * 1e9)
 
 
-BENCHES = {"steps": steps, "sweep": sweep, "settle": settle, "duty": duty, "supply": supply, "startup": startup}
+BENCHES = {"steps": steps, "sweep": sweep, "settle": settle, "duty": duty, "power": power, "supply": supply,
+           "startup": startup}
 
 
 def main():

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 # Codes that a transient opens on, with the corners that run such a transient
-CODES = {0: CORNERS, 32: CORNERS, 64: CORNERS, 128: ["tt"], 192: ["tt"]}
+CODES = {0: CORNERS, 32: CORNERS, 64: ["tt"], 128: ["tt"], 192: ["tt"]}
 
 
 # Front-end nodes, which the block benches of the front end start from. Their levels come from the

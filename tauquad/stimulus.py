@@ -60,20 +60,21 @@ def code_sources(slots, name="code"):
 
 
 BENCHES = {
-    "steps": dict(parts=[[0, 3, 4, 16, 32, 48, 62, 63], [64, 65, 80, 96, 128, 160, 192, 224, 0]], slot_ns=8,
-                  settle_ns=12, window_delay_ns=4.3),
+    "steps": dict(parts=[[0, 16, 32, 48, 62, 63, 64, 65, 80], [0, 3, 4, 96, 128, 160, 192, 224, 0]], slot_ns=8,
+                  settle_ns=8, window_delay_ns=4.3),
     "sweep": dict(parts=[list(range(start, start + 64, 8)) for start in (0, 64, 128, 192)], slot_ns=8,
-                  settle_ns=12, window_delay_ns=4.3),
-    "supply": dict(parts=[[0], [32]], slot_ns=24, settle_ns=12),
+                  settle_ns=8, window_delay_ns=4.3),
+    "supply": dict(codes=[0, 32], slot_ns=28, settle_ns=8, window_delay_ns=6.3),
     "duty": dict(codes=[0, 32], slot_ns=12, settle_ns=12, window_delay_ns=6.3),
-    "power": dict(codes=[32], slot_ns=16, settle_ns=12),
-    "startup": dict(codes=[0], slot_ns=232, settle_ns=20),
+    "power": dict(codes=[32], slot_ns=16, settle_ns=4),
+    "startup": dict(codes=[0], slot_ns=180, settle_ns=20),
+    "startup_reference": dict(codes=[0], slot_ns=8, settle_ns=8),
     "settle": dict(codes=[0], slot_ns=60, settle_ns=20),
     "converter_probe": dict(codes=[0, 32], slot_ns=24, settle_ns=20),
 }
 
 # Deck benches, whose code sources are committed as tb/BENCH_codes.inc
-DECK_BENCHES = ["duty", "power", "startup", "converter_probe"]
+DECK_BENCHES = ["converter_probe"]
 
 
 def parts_of(bench):

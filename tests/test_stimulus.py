@@ -24,9 +24,14 @@ def test_windows_close_before_the_next_code(bench):
             assert slot.registered_ns < slot.window_ns < slot.end_ns <= following.registered_ns
 
 
+def test_steps_step_the_monotonic_codes_in_one_transient():
+    parts = [[slot.code for slot in slots] for slots in stimulus.parts_of("steps")]
+    assert [0, 16, 32, 48, 62, 63, 64, 65, 80] in parts
+
+
 def test_steps_reach_codes_three_and_four_and_repeat_code_zero():
     parts = [[slot.code for slot in slots] for slots in stimulus.parts_of("steps")]
-    assert parts[0][0] == parts[-1][-1] == 0
+    assert parts[-1][0] == parts[-1][-1] == 0
     assert any(4 in codes and codes.index(4) == codes.index(3) + 1 for codes in parts if 3 in codes)
     for code in (0, 16, 32, 48, 62, 63, 64, 65, 80, 96, 128, 160, 192, 224):
         assert any(code in codes for codes in parts)

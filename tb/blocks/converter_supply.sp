@@ -91,6 +91,10 @@ xbuffer2 buffer2 out vdd_load 0 sg13g2_buf_16
 xbuffer3 buffer3 out vdd_load 0 sg13g2_buf_16
 cwire_out out 0 20f
 
+* Solver
+* Integrate by the trapezoidal rule with steps of up to 10 ps, as the whole-circuit benches do
+.option method=trap reltol=3e-4
+
 .control
 set num_threads=1
 echo "converter_supply: operating point"
@@ -131,7 +135,7 @@ set wr_vecnames
 save v(out) v(sum_p) v(sum_n) v(xconverter.first_p) v(xconverter.first_n) v(xconverter.second_p) v(xconverter.second_n)
 + v(xconverter.coupled_p) v(xconverter.coupled_n) v(xconverter.sense_p) v(xconverter.sense_n) v(xconverter.quiet) v(vdd)
 + v(xconverter.input_p) v(xconverter.input_n) v(xconverter.link_p) v(xconverter.link_n) v(xconverter.drive_p) v(xconverter.drive_n)
-tran 2p 27n 0 5p
+tran 2p 27n 0 10p
 wrdata converter_supply.txt v(out) v(sum_p) v(sum_n) v(xconverter.first_p) v(xconverter.first_n) v(xconverter.second_p) v(xconverter.second_n)
 + v(xconverter.coupled_p) v(xconverter.coupled_n) v(xconverter.sense_p) v(xconverter.sense_n) v(xconverter.quiet) v(vdd)
 + v(xconverter.input_p) v(xconverter.input_n) v(xconverter.link_p) v(xconverter.link_n) v(xconverter.drive_p) v(xconverter.drive_n)

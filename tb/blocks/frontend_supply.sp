@@ -11,6 +11,10 @@ vsupply vdd_pad 0 sin({vdd} 10m 100meg)
 * Set state
 .include $ROOT/tb/blocks/frontend_state.inc
 
+* Solver
+* Integrate by the trapezoidal rule with steps of up to 10 ps, as the whole-circuit benches do
+.option method=trap reltol=3e-4
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -20,7 +24,7 @@ save v(vdd) v(xdut.clock_i_p) v(xdut.clock_i_n) v(xdut.clock_q_p) v(xdut.clock_q
 save v(xdut.xintegrator_i.xcore.ramp_p) v(xdut.xintegrator_i.xcore.ramp_n) v(xdut.xintegrator_q.xcore.ramp_p) v(xdut.xintegrator_q.xcore.ramp_n)
 save v(xdut.triangle_i_p) v(xdut.triangle_i_n) v(xdut.triangle_q_p) v(xdut.triangle_q_n) v(sum_p) v(sum_n)
 save v(xdut.vcm_int) v(xdut.vcm_ref) v(xdut.xbias.pgate) v(xdut.vbu) v(xdut.xintegrator_i.load_gate)
-tran 2p 68n 0 5p
+tran 2p 68n 0 10p
 let divider_i = v(xdut.clock_i_p) - v(xdut.clock_i_n)
 let divider_q = v(xdut.clock_q_p) - v(xdut.clock_q_n)
 let ramp_i = v(xdut.xintegrator_i.xcore.ramp_p) - v(xdut.xintegrator_i.xcore.ramp_n)

@@ -43,26 +43,26 @@ its slice to the positive input pair.
 
 Figures come from `make test` with 8 jobs, which runs `signoff run signoff/tauquad.toml -j 8` on
 the whole circuit with the drawn mixers core extracted and reduced (`make extracted`), and the
-blocks around it as schematics. The clean-clone run of `.ci/run` gave the figures below, which
-repeat those of the same run in the work tree. Rows marked unmet stand in `signoff/pending` with their reasons,
-best figures and attempts. The run ended in SIGNOFF OPEN.
+blocks around it as schematics. The table gives the run of `CI=true make test JOBS=8` in the work
+tree. Rows marked unmet stand in `signoff/pending` with their reasons, best figures and attempts.
+The run ended in SIGNOFF OPEN.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 3.31 | | | | met |
-| monotonic | steps.min_step_deg | at least 0 deg | 1.00 | 0.77 | 0.57 | 1.11 | met |
-| function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 3.53 | 4.02 | 7.29 | 4.25 | unmet at ss_cold, ss_hot and ff_cold |
-| duty_low | steps.duty_min_pct | at least 47% | 51.07 | 51.27 | 51.16 | 50.64 | met |
-| duty_high | steps.duty_max_pct | at most 53% | 51.28 | 51.50 | 51.41 | 50.83 | met |
+| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 3.29 | | | | met |
+| monotonic | steps.min_step_deg | at least 0 deg | 1.01 | 0.78 | 0.59 | 1.10 | met |
+| function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 3.57 | 4.05 | 7.46 | 4.27 | unmet at ss_cold, ss_hot and ff_cold |
+| duty_low | steps.duty_min_pct | at least 47% | 50.96 | 51.23 | 51.12 | 50.50 | met |
+| duty_high | steps.duty_max_pct | at most 53% | 51.28 | 51.49 | 51.40 | 50.83 | met |
 | duty_mismatch | duty.deviation_max_pct, 8 seeds | at most 3% | 1.30 | | | | met |
-| supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.24 | 4.02 | 3.76 | 1.92 | met |
-| power | power.power_mw, code 32 | at most 8 mW | 7.57 | | | | met (decoder not counted, design review E6) |
+| supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.30 | 4.10 | 4.10 | 1.92 | met |
+| power | power.power_mw, code 32 | at most 8 mW | 7.56 | | | | met (decoder not counted, design review E6) |
 | cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 54.8 | 53.4 | 62.3 | 52.9 | met |
-| startup | startup.settle_ns | at most 200 ns | 61.7 | 86.9 | 144.4 | 48.6 | met |
+| startup | startup.settle_ns | at most 200 ns | 62.2 | 74.4 | 143.4 | 48.6 | met |
 | decoder_bench | decoder.failures | 0 | 0 | | | | met |
 | decoder_reset | decoder.unknown_after_reset | 0 | 0 | | | | met |
-| segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.32 | 1.33 | 1.28 | 1.31 | met |
-| repeat | steps.repeat_gap_deg (project row) | at most 0.1 deg | 0.265 | 0.575 | 0.924 | 0.197 | unmet at every corner |
+| segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.37 | 1.43 | 1.48 | 1.32 | met |
+| repeat | steps.repeat_gap_deg (project row) | at most 0.1 deg | 0.050 | 0.120 | 0.040 | 0.057 | unmet at ss_cold |
 | linearity, agreement | error model | 4 and 1.5 deg | | | | | not built |
 | flow_slack_slow, flow_slack_fast, flow_violations | decoder flow | 0 | | | | | not built |
 
@@ -70,23 +70,23 @@ The stepped bench also prints the converter figures of the plan, from the same r
 
 | Figure of the stepped bench | Plan | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| chain_error_max_deg, OUT less the summing node | at most 2 deg | 2.31 | 3.75 | 6.11 | 3.04 |
-| sum_error_max_deg, the summing node's own error | | 1.23 | 1.52 | 1.18 | 1.21 |
-| inverter_slope_mv_per_ps | at least 5 | 0.66 | 1.64 | 0.65 | 0.41 |
-| inverter_delay_ps | at most 50 | 134 | 161 | 172 | 118 |
+| chain_error_max_deg, OUT less the summing node | at most 2 deg | 2.33 | 3.76 | 6.24 | 3.07 |
+| sum_error_max_deg, the summing node's own error | | 1.24 | 1.55 | 1.22 | 1.21 |
+| inverter_slope_mv_per_ps | at least 5 | 0.65 | 1.65 | 0.65 | 0.40 |
+| inverter_delay_ps | at most 50 | 134 | 161 | 171 | 118 |
 
 The stretch rows linearity_stretch and jitter have no bench yet. Block figures at the design
 corners are printed as stretch rows of the same run, and gate nothing.
 
 | Block figure (stretch row) | Plan | ss_cold | ss_hot |
 |---|---|---|---|
-| frontend_supply.sum_edge_pp_ps, summing node under the supply sine, extracted core | at most 1.5 ps | 5.27 | 4.46 |
-| converter_supply.edge_pp_ps, converter alone | at most 2.5 ps | 2.37 | 2.25 |
-| converter_chain.lag_spread_deg, codes 16 to 48 | at most 2 deg | 3.09 | 3.36 |
+| frontend_supply.sum_edge_pp_ps, summing node under the supply sine, extracted core | at most 1.5 ps | 5.26 | 4.46 |
+| converter_supply.edge_pp_ps, converter alone | at most 2.5 ps | 2.37 | 2.23 |
+| converter_chain.lag_spread_deg, codes 16 to 48 | at most 2 deg | 3.07 | 3.36 |
 | mixers_operating_point.source_margin_v, extracted core | at least 0.05 V | 0.092 | 0.049 |
 | summing_node.summing_lag_30mhz_ps, extracted core | | 89.6 | 100.1 |
 
-The front-end supply figure rose from 1.33 and 1.31 ps on the schematic core to 5.27 and 4.46 ps
+The front-end supply figure rose from 1.33 and 1.31 ps on the schematic core to 5.26 and 4.46 ps
 on the extracted core, with the front-end set state from either source. The cause was not
 isolated. The whole circuit's supply_pushing on the same extracted core is met at every corner.
 
@@ -141,7 +141,7 @@ prints.
 | `make test` | Builds the decoder and the layout, runs pytest, runs `signoff run` on `signoff/mixers.toml` and `signoff/tauquad.toml` with `JOBS` jobs, and prints the open items |
 | `make layout` | Draws the mixers core into `build/layout/tauquad_mixers.gds` (`make layout-picture` pictures it) |
 | `make extracted` | Extracts the drawn core and reduces it into `build/extracted/tauquad_mixers_merged.spice`, the netlist that the whole-circuit benches simulate |
-| `python3 -m tauquad.state` | Settles the whole circuit at code 0 at each corner (`settle` bench) and writes every node's level into `tb/initial_state.inc` |
+| `python3 -m tauquad.state` | Settles the whole circuit at codes 0 and 32 at each corner and at codes 64, 128 and 192 at tt (`settle` bench), writes every node's level into `tb/initial_state*.inc`, then settles the front end alone for its block benches |
 | `make block BENCH=converter_chain CORNER=ss_hot` | Runs one block bench at one corner through `signoff sim` |
 | `make crossed` | Runs each block's shortest bench at the four crossed corners of `tb/crossed/crossed.toml` |
 
