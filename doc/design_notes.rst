@@ -725,6 +725,177 @@ the 8 ns bins from 174 and 182 ns, so the set state's phase is the phase that th
 approaches, to about 0.05 deg. The divider may come up in either of its two states, half a period apart, so
 the bench wraps each edge's error into half a period and says which state it found.
 
+Converter start-up at the slow corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The converter's quiet rail, not its input level, holds the start-up at ss_hot. The rail charges
+its 450 pF through the 40 ohm rsil, whose 3100 ppm/K puts the time constant near 25 ns at 105 C,
+so the rail still stands 37 mV low at 100 ns. Each millivolt on the rail moves the output edge by
+about 0.28 deg at ss_hot. The input level is the second cause. When the bias block releases, the
+mixers start to conduct and the summing node's common mode falls by about 350 mV. The input
+couplings pass that fall, so the converter's input level dips 100 to 250 mV and recovers over some
+30 ns. The table gives the converter's nodes against their levels at 243 to 253 ns, from a probe
+copy of the start-up deck of that time that saves them (ss_hot, schematic, extracted mixers core, the same
+144.4 ns as the bench).
+
+.. list-table:: Converter at ss_hot before any change, distance from the final level
+   :header-rows: 1
+
+   * - Node
+     - 80 ns
+     - 100 ns
+     - 120 ns
+     - 140 ns
+   * - quiet
+     - -78 mV
+     - -37 mV
+     - -18 mV
+     - -8.5 mV
+   * - level
+     - -26 mV
+     - -20 mV
+     - -8.7 mV
+     - -3.9 mV
+   * - input_p
+     - -241 mV
+     - -108 mV
+     - -42 mV
+     - -18 mV
+   * - link_p
+     - -77 mV
+     - -55 mV
+     - -20 mV
+     - -9.8 mV
+   * - Output edge
+     - +86 deg
+     - +10.4 deg
+     - +5.2 deg
+     - +2.5 deg
+
+You can study the converter alone in about 50 s instead of 12 minutes. A converter-only copy of
+the start-up deck, with the bias block, the four buffers and the supply and summing node replayed
+from the whole-circuit run through a filesource, gave 145.4 ns at ss_hot and 87.9 ns at ss_cold
+against 144.4 and 86.9 ns for the whole circuit. The copy is not kept in the project. Held at its
+final level until 80 ns by an ideal switch, the quiet rail alone brought ss_hot to 75.9 ns. Holding
+the level, input and link nodes instead left ss_hot at 149.4 ns.
+
+Two more causes lie outside the converter, both in the bias block.
+
+* The converter boost drives 200 uA into a 32 um diode, which was four converter diodes when the
+  converter's bias diode was 8 um. The diode is now 16 um, so IB_CNV stands 34 mV high at ss_hot
+  (18 mV at ss_cold) while the bias boost runs. The tails then carry too much, and the first-stage
+  outputs keep moving for about 30 ns after the bias block releases, which the link couplings pass
+  on. A 64 um boost diode removed the excess in the converter-only copy.
+* VCM_REF's creep, which leaves the summing node's phase alone, does move its swing. The converter's
+  delay follows the input slope, so the creep reaches the output edge, about 0.25 deg per percent
+  of swing at ss_hot.
+
+.. list-table:: Summing node swing against its final swing (whole circuit, same runs as below)
+   :header-rows: 1
+
+   * - Corner
+     - 100 ns
+     - 120 ns
+     - 140 ns
+   * - ss_hot
+     - -7.9%
+     - -4.8%
+     - -2.7%
+   * - ss_cold
+     - +3.9%
+     - +2.7%
+     - +0.9%
+   * - tt
+     - +10.4%
+     - +4.3%
+     - +1.7%
+   * - ff_cold
+     - +7.7%
+     - +3.6%
+     - +1.8%
+
+Before any change, the slow rail and the input dip happen to offset this creep at ss_cold and tt.
+At ss_hot the rail's error is far larger than the creep. A converter that settles cleanly
+therefore uncovers the creep at every corner, so you cannot reach 90 ns at ss_hot from the
+converter alone. Three boosts were tried in the converter, each from a local copy of the
+integrators' timer (1 pF into 80 kohm, released near 88 ns at ss_hot, 90 ns at ss_cold and 70 ns
+at tt and ff_cold) that the operating point leaves released.
+
+.. list-table:: Start-up boosts tried in the converter
+   :header-rows: 1
+
+   * - Attempt
+     - Boost while the timer runs
+   * - 1
+     - A replica leg at four times the level replica (400 uA) with its own gate line, and 2u/0.13u PMOS bridges across the input and link bias resistors
+   * - 2
+     - A 100u/0.13u PMOS across the quiet rail's resistor, and a 1.9 kohm rppd load to VSS behind an NMOS switch that keeps the rail near its running drop
+   * - 3
+     - Both
+
+.. list-table:: Start-up bench with each attempt (schematic, extracted mixers core, 253 ns)
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - ss_hot
+     - 144.4 ns, 620 s
+     - 148.4 ns, 709 s
+     - 83.9 ns, 718 s
+     - 109.9 ns, 678 s
+   * - ss_cold
+     - 86.9 ns, 735 s
+     - 86.4 ns, 778 s
+     - 107.3 ns, 779 s
+     - 90.9 ns, 743 s
+   * - tt
+     - 61.7 ns, 683 s
+     -
+     -
+     - 83.2 ns, 766 s
+   * - ff_cold
+     - 48.6 ns, 752 s
+     -
+     -
+     - 57.6 ns, 755 s
+
+The CPU time is the user time of each single-threaded run, two at a time. The runs before any
+change are the probe copies, which save 20 more nodes. Attempt 2 reaches 83.9 ns at ss_hot only
+because the input dip still offsets the creep there. At ss_cold the faster rail no longer offsets
+the dip. Attempt 3 helps ss_hot but loses at tt and ff_cold, where the slow rail had offset the
+creep. It also moved the converter's lag by 1.8 ps (``converter_chain`` at ss_hot, 325.2 against
+323.4 ps at code 32) and left ``converter_supply`` at 2.258 ps against 2.25 ps. None of the three
+was kept.
+
+With the summing node's swing held at its final value after wake-up (converter-only copy, swing
+scaled period by period), attempt 3 settles in 82 ns at ss_hot and 70 ns at ss_cold, and is no
+slower than the present converter at tt and ff_cold.
+
+.. list-table:: Converter-only copy with the summing swing held, settle_ns
+   :header-rows: 1
+
+   * - Corner
+     - Present converter
+     - Attempt 3
+   * - ss_hot
+     - 136.4
+     - 82.4
+   * - ss_cold
+     - 88.4
+     - 69.9
+   * - tt
+     - 69.2
+     - 61.7
+   * - ff_cold
+     - 55.1
+     - 54.6
+
+Settle VCM_REF and widen the bias block's converter boost diode to 64 um first. Then bring in
+attempt 3, and check that its added devices leave the lag within 0.05 deg.
+
 Set state
 ---------
 
