@@ -1009,6 +1009,11 @@ parts' time. The supply bench now steps codes 0 and 32 in one 64 ns transient, w
 that opens 7.3 ns after each code registers and spans 20.7 ns. At ss_cold it gave 4.05 ps in
 248 s of CPU against 4.10 ps in two parts (``supply`` at ss_cold, extracted core).
 
+With these changes the clean-clone run of ``.ci/run`` took 21 minutes 55 seconds on 8 cores, and
+its longest runs were the start-up runs, 510 to 591 s, and the stepped runs, 498 to 523 s. In the
+work-tree run before it, with the supply bench still in two parts and a second simulation job on
+two more cores, the stepped runs took 822 to 903 s and the start-up runs 693 to 806 s.
+
 Planted faults
 --------------
 

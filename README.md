@@ -44,8 +44,10 @@ its slice to the positive input pair.
 Figures come from `make test` with 8 jobs, which runs `signoff run signoff/tauquad.toml -j 8` on
 the whole circuit with the drawn mixers core extracted and reduced (`make extracted`), and the
 blocks around it as schematics. The table gives the run of `CI=true make test JOBS=8` in the work
-tree. Rows marked unmet stand in `signoff/pending` with their reasons, best figures and attempts.
-The run ended in SIGNOFF OPEN.
+tree, and the clean-clone run of `.ci/run` gave the same figures, except supply_pushing, whose
+bench became one transient between the two runs. The supply row shows the clean-clone figures.
+Rows marked unmet stand in `signoff/pending` with their reasons, best figures and attempts. Both
+runs ended in SIGNOFF OPEN.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
@@ -55,7 +57,7 @@ The run ended in SIGNOFF OPEN.
 | duty_low | steps.duty_min_pct | at least 47% | 50.96 | 51.23 | 51.12 | 50.50 | met |
 | duty_high | steps.duty_max_pct | at most 53% | 51.28 | 51.49 | 51.40 | 50.83 | met |
 | duty_mismatch | duty.deviation_max_pct, 8 seeds | at most 3% | 1.30 | | | | met |
-| supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.30 | 4.10 | 4.10 | 1.92 | met |
+| supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.27 | 4.05 | 4.12 | 1.89 | met |
 | power | power.power_mw, code 32 | at most 8 mW | 7.56 | | | | met (decoder not counted, design review E6) |
 | cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 54.8 | 53.4 | 62.3 | 52.9 | met |
 | startup | startup.settle_ns | at most 200 ns | 62.2 | 74.4 | 143.4 | 48.6 | met |
@@ -101,32 +103,34 @@ The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (S
 | Extracted capacitors | 2744 (5261 fF), reduced to 820, of which 594 couplings (6394 fF, split couplings counted at both ends) |
 | Planted layout fault (one cascode source on the wrong bus) | caught by LVS |
 
-Each ngspice run is one thread. The command benches split their codes into parts, each a
-transient from the set state settled at its first code, and run the parts side by side. The
-times below are wall times of each run in the clean-clone CI run, where eight runs and their
-parts shared the 8 cores, so a bench with two parts used about two cores. signoff and the
-benches print no CPU time, so the CPU time of a run is about its wall time times its number of
-parts where the cores are shared evenly. A whole-circuit run costs 6.5 to 7 CPU-seconds per
-simulated nanosecond on this machine (``rusage`` of a 15 ns power run at tt, and the stepped runs
-at tt and ss_cold, schematic and extracted core). `.ci/run` took 40 minutes,
-over the 30-minute aim, and several runs take more than 10 minutes, which stands in
-`signoff/pending` as run_time.
+Each ngspice run is one thread. The stepped bench runs two transients side by side, each from
+the set state at code 0, the sweep four, one for each quadrant from the set state at its first
+code, and the start-up bench the start-up beside a 16 ns run from the set state. The other benches
+run one transient. The whole-circuit transients use the trapezoidal rule at reltol 3e-4 with
+steps of up to 10 ps (the start-up bench 1e-3 and 20 ps). Each command bench prints the CPU time
+of its ngspice runs. The table gives the clean-clone run of `.ci/run` on 8 cores, where up to
+eight runs and their parts shared the cores. `.ci/run` took 21 minutes 55 seconds, and every run
+finished within 10 minutes.
 
-| Bench | Simulated length | Wall time per run | Runs |
-|---|---|---|---|
-| steps | two parts, 76 and 84 ns | 1103 to 1239 s | 4 corners |
-| sweep | four parts of 76 ns | 809 s | tt |
-| supply | two parts of 36 ns | 578 to 672 s | 4 corners |
-| duty | 36 ns | 389 to 461 s | 8 seeds at tt |
-| power | 20 ns, reltol 1e-3 | 112 s | tt |
-| startup | 253 ns, reltol 1e-3 and 20 ps steps | 842 to 984 s | 4 corners |
-| cmfb | .op and .ac | 9 to 11 s | 4 corners |
-| frontend_supply | 68 ns, front end only | 536 to 547 s | ss_cold, ss_hot |
-| converter_chain | converter alone, 3 codes | 206 to 228 s | ss_cold, ss_hot |
-| converter_supply | converter alone | 217 to 271 s | ss_cold, ss_hot |
-| summing_node, mixers_operating_point | .op and .ac | under 10 s | ss_cold, ss_hot |
-| decoder | Icarus | about 1 s | once |
-| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | 634 s for the spec check | 4 corners |
+| Bench | Simulated length | CPU time per run | Wall time per run | Runs |
+|---|---|---|---|---|
+| steps | two transients of 81 ns | 581 to 645 s | 498 to 523 s | 4 corners |
+| sweep | four transients of 73 ns | 1051 s | 405 s | tt |
+| supply | 64 ns | 231 to 266 s | 393 to 463 s | 4 corners |
+| duty | 36 ns | 122 to 130 s | 164 to 187 s | 8 seeds at tt |
+| power | 20 ns | 72 s | 121 s | tt |
+| startup | 200 ns from zero, beside 16 ns from the set state | 446 to 524 s | 510 to 591 s | 4 corners |
+| cmfb | .op and .ac | | 4 to 9 s | 4 corners |
+| frontend_supply | 68 ns, front end only | | 292 to 309 s | ss_cold, ss_hot |
+| converter_chain | converter alone, 3 codes | | 114 to 132 s | ss_cold, ss_hot |
+| converter_supply | converter alone | | 114 to 159 s | ss_cold, ss_hot |
+| summing_node, mixers_operating_point | .op and .ac | | under 12 s | ss_cold, ss_hot |
+| decoder | Icarus | | about 1 s | once |
+| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | | 218 to 577 s | 4 corners |
+
+signoff starts runs in the order of the specification's rows, so the four stepped runs start
+first and the start-up runs near the middle. The deck benches print no CPU time, and their wall
+times above include the time that other runs took from them.
 
 ## Use
 
