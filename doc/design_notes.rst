@@ -717,7 +717,8 @@ two transients side by side: the start-up from zero, and 16 ns from the set stat
 whose phase is the settled phase. The start-up run has to come within 0.5 deg of that phase in
 its last 10 ns, and is judged to 1 deg before that. Both runs take the trapezoidal rule at reltol
 1e-3 with steps of up to 20 ps, which ran the old 253 ns bench in 628 s at ss_hot against 895 s
-at 3e-4 and 10 ps, with the same figure, 144.37 ns (``startup`` at ss_hot, two scratch decks).
+at 3e-4 and 10 ps, with the same figure, 144.37 ns (``startup`` at ss_hot, two scratch decks,
+extracted mixers core, wall times with other runs sharing the cores).
 Against the set state's phase the output at ss_hot stood 0.67 deg off at 170 to 178 ns and
 0.48 deg off at 178 to 186 ns, so a run to 190 ns was refused (341 s) and the run ends at 200 ns.
 Measured against the old bench's final window instead, the same decay read 0.62 and 0.45 deg in
@@ -931,8 +932,19 @@ front-end subset, ``tb/blocks/frontend_state.inc``.
 
 Trapezoidal integration at reltol 1e-4 moved the stepped phases by at most 0.023 deg against
 gear once a common offset was removed, and ran 7% faster (steps at ss_cold, two parts, first
-converter, extracted core). The benches keep gear, because the kit's devices often stop on too small a timestep
-without it (Tools and traps, section ngspice), and 7% does not pay for that risk.
+converter, extracted core). The benches kept gear then, because the kit's devices often stop on
+too small a timestep without it (Tools and traps, section ngspice), and 7% did not pay for that
+risk. With steps of up to 10 ps the trapezoidal rule saves about half the time, and none of the
+whole-circuit runs recorded in these notes since has stopped on a timestep (Simulation time, below).
+
+One settle run of 80 ns from tt's levels did not reach the slow corners' steady state. The first
+code-0 window still drifted by up to 0.06 deg/ns at ss_hot, and the repeat gap read 0.924 deg there
+(``make test``, two-stage converter, extracted core). The generator starts each settle run from
+the set state of the pass before, so a second pass, with the trapezoidal solver, holds the first
+window within 0.01 deg.
+The repeat gap fell to 0.050, 0.120, 0.040 and 0.057 deg at tt, ss_cold, ss_hot and ff_cold
+(clean-clone ``.ci/run``, extracted core). Run ``python3 -m tauquad.state`` again after any change
+to the circuit, and twice after a large one.
 
 Simulation time
 ---------------
@@ -1033,9 +1045,9 @@ ss at -10 C and 1.32 V (ss_cold_high), ff at 105 C and 1.08 V (ff_hot_low), ss a
 (ff_cold_wcs). The corners live in ``tb/crossed/crossed.toml``, a configuration that ``make test``
 does not run. Five benches run at each corner: cmfb, bias_headroom, mixers_operating_point,
 summing_node and converter_chain. The table gives the run on the two-stage converter, the
-start-up boosts and the extracted mixers core (``make crossed JOBS=3``). The first run, on the
-first converter and the schematic core, gave the same cmfb, mixers and bias figures to within
-2 mV.
+start-up boosts, on the extracted mixers core with the other blocks as schematics (``make crossed
+JOBS=3``). The first run, on the first converter and the schematic core, gave the same cmfb
+margins and the same mixers and bias margins to within 2 mV.
 
 .. list-table::
    :header-rows: 1

@@ -78,13 +78,14 @@ The stepped bench also prints the converter figures of the plan, from the same r
 | inverter_delay_ps | at most 50 | 134 | 161 | 171 | 118 |
 
 The stretch rows linearity_stretch and jitter have no bench yet. Block figures at the design
-corners are printed as stretch rows of the same run, and gate nothing.
+corners are printed as stretch rows of the same run, and gate nothing. Each block bench simulates
+the extracted mixers core and the other blocks it needs as schematics.
 
 | Block figure (stretch row) | Plan | ss_cold | ss_hot |
 |---|---|---|---|
 | frontend_supply.sum_edge_pp_ps, summing node under the supply sine, extracted core | at most 1.5 ps | 5.26 | 4.46 |
-| converter_supply.edge_pp_ps, converter alone | at most 2.5 ps | 2.37 | 2.23 |
-| converter_chain.lag_spread_deg, codes 16 to 48 | at most 2 deg | 3.07 | 3.36 |
+| converter_supply.edge_pp_ps, converter behind ideal triangles, extracted core | at most 2.5 ps | 2.37 | 2.23 |
+| converter_chain.lag_spread_deg, codes 16 to 48, extracted core | at most 2 deg | 3.07 | 3.36 |
 | mixers_operating_point.source_margin_v, extracted core | at least 0.05 V | 0.092 | 0.049 |
 | summing_node.summing_lag_30mhz_ps, extracted core | | 89.6 | 100.1 |
 
@@ -120,17 +121,17 @@ finished within 10 minutes.
 | duty | 36 ns | 122 to 130 s | 164 to 187 s | 8 seeds at tt |
 | power | 20 ns | 72 s | 121 s | tt |
 | startup | 200 ns from zero, beside 16 ns from the set state | 446 to 524 s | 510 to 591 s | 4 corners |
-| cmfb | .op and .ac | | 4 to 9 s | 4 corners |
-| frontend_supply | 68 ns, front end only | | 292 to 309 s | ss_cold, ss_hot |
-| converter_chain | converter alone, 3 codes | | 114 to 132 s | ss_cold, ss_hot |
-| converter_supply | converter alone | | 114 to 159 s | ss_cold, ss_hot |
-| summing_node, mixers_operating_point | .op and .ac | | under 12 s | ss_cold, ss_hot |
-| decoder | Icarus | | about 1 s | once |
-| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | | 218 to 577 s | 4 corners |
+| cmfb | .op and .ac | at most the wall time | 4 to 9 s | 4 corners |
+| frontend_supply | 68 ns, front end only | at most the wall time | 292 to 309 s | ss_cold, ss_hot |
+| converter_chain | converter alone, 3 codes | at most the wall time | 114 to 132 s | ss_cold, ss_hot |
+| converter_supply | converter alone | at most the wall time | 114 to 159 s | ss_cold, ss_hot |
+| summing_node, mixers_operating_point | .op and .ac | at most the wall time | under 12 s | ss_cold, ss_hot |
+| decoder | Icarus | at most the wall time | about 1 s | once |
+| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | at most the wall time | 218 to 577 s | 4 corners |
 
 signoff starts runs in the order of the specification's rows, so the four stepped runs start
-first and the start-up runs near the middle. The deck benches print no CPU time, and their wall
-times above include the time that other runs took from them.
+first and the start-up runs near the middle. The deck benches print no CPU time. Each runs one ngspice thread, so its CPU time is at most its
+wall time, which includes the time that other runs took from it.
 
 ## Use
 
