@@ -6,7 +6,7 @@ JOBS ?= 8
 CORNER ?= tt
 DECODER := build/decoder/decoder_cosim.vvp
 
-.PHONY: all rtl stimulus sim test decoder block crossed clean
+.PHONY: all rtl stimulus sim test decoder block crossed area clean
 
 all: rtl
 
@@ -42,6 +42,7 @@ crossed:
 # Run the drawn core's sign-off beside the whole circuit's on one job, since most of it is DRC and LVS
 test: rtl extracted
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m tauquad.area
 	@mkdir -p build
 	@echo "test: signoff run signoff/mixers.toml in the background, log in build/mixers_signoff.log"
 	signoff run signoff/mixers.toml -j 1 > build/mixers_signoff.log 2>&1 & core=$$!; \
@@ -50,6 +51,10 @@ test: rtl extracted
 	echo "Sign-off of the drawn core (signoff/mixers.toml):"; cat build/mixers_signoff.log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	test $$mixers -eq 0 && test $$whole -eq 0
+
+# Print the area of the passives by block and the drawn core's bounding box
+area: layout
+	$(PYTHON) -m tauquad.area
 
 clean:
 	rm -rf build

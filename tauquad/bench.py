@@ -348,53 +348,72 @@ def offset_wander(columns, slot):
     return 1e3 * float(difference[1:].max() - difference[1:].min())
 
 
+def first_of_each(codes, values):
+    """Each code's first value, in the order the codes first appear."""
+    measured = {}
+    for code, value in zip(codes, values):
+        measured.setdefault(code, value)
+    return measured
+
+
+def steps_figures(results, node_phases, last_part_length):
+    """Figures of the stepped bench from the windows of every code, in the order they ran.
+
+    The last part must end on the code it opens with, and the repeat gap compares the two. Every
+    other figure takes each code's first window. The error at OUT splits into the summing node's
+    own error and the chain's share, the difference of the two with its mean removed.
+    Returns the figures, the codes in order, and the node and chain errors of each code.
+    """
+    codes = [code for code, _ in results]
+    if len(node_phases) != len(codes) or not 0 < last_part_length <= len(codes):
+        raise BenchError("the stepped bench's windows and parts do not agree")
+    phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
+
+    # Compare the last code with the opening code of its own transient
+    opening = len(codes) - last_part_length
+    if codes[opening] != codes[-1] or opening == len(codes) - 1:
+        raise BenchError("the last part of the steps bench does not end on the code it opens with")
+    repeat_gap = (phases[-1] - phases[opening] + 180.0) % 360.0 - 180.0
+    measured = first_of_each(codes[:-1], phases[:-1])
+    listed = list(measured)
+    missing = [code for code in STEPS_MONOTONIC + [3, 4] if code not in measured]
+    if missing:
+        raise BenchError(f"the stepped bench has no window at codes {missing}")
+
+    # Collect the phases and the figures
+    figures = {f"phase_code_{code}_deg": measured[code] for code in listed}
+    error_values = phase.errors(listed, [measured[code] for code in listed])
+    low, high = phase.duty_extremes([window.duty_pct for _, window in results])
+    figures["min_step_deg"] = phase.smallest_step([measured[code] for code in STEPS_MONOTONIC])
+    figures["error_max_deg"] = phase.largest_error(error_values)
+    figures["duty_min_pct"] = low
+    figures["duty_max_pct"] = high
+    figures["shortest_pulse_ps"] = min(window.shortest_pulse_ps for _, window in results)
+    figures["repeat_gap_deg"] = abs(repeat_gap)
+    figures["step_3_4_deg"] = measured[4] - measured[3]
+    figures["drift_max_deg"] = max(abs(window.drift_deg) for _, window in results)
+
+    # Split the error between the summing node and the chain after it
+    node_measured = first_of_each(codes[:-1], phase.unwrap(codes, node_phases)[:-1])
+    node_errors = phase.errors(listed, [node_measured[code] for code in listed])
+    chain_errors = [a - b for a, b in zip(error_values, node_errors)]
+    chain_errors = [error - float(np.mean(chain_errors)) for error in chain_errors]
+    figures["sum_error_max_deg"] = phase.largest_error(node_errors)
+    figures["chain_error_max_deg"] = phase.largest_error(chain_errors)
+    return figures, listed, node_errors, chain_errors
+
+
 def steps():
     parts = simulate("steps", STEPS_SAVED)
     results, node_phases = [], []
     for slots, columns in parts:
         results.extend(code_phases(slots, columns, periods=2))
         node_phases.extend(summing_phases(slots, columns, periods=2))
-
-    # Unwrap the phases against the linear law
-    codes = [code for code, _ in results]
-    phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
-
-    # Compare the last code with the opening code of its own transient
-    opening = len(results) - len(parts[-1][0])
-    if codes[opening] != codes[-1]:
-        raise BenchError("the last part of the steps bench does not end on the code it opens with")
-    repeat_gap = (phases[-1] - phases[opening] + 180.0) % 360.0 - 180.0
-    measured = {}
-    for code, value in zip(codes[:-1], phases[:-1]):
-        measured.setdefault(code, value)
-    listed = list(measured)
-
-    # Print each phase and the figures
-    for code in listed:
-        figure(f"phase_code_{code}_deg", measured[code])
-    error_values = phase.errors(listed, [measured[code] for code in listed])
-    low, high = phase.duty_extremes([window.duty_pct for _, window in results])
-    figure("min_step_deg", phase.smallest_step([measured[code] for code in STEPS_MONOTONIC]))
-    figure("error_max_deg", phase.largest_error(error_values))
-    figure("duty_min_pct", low)
-    figure("duty_max_pct", high)
-    figure("shortest_pulse_ps", min(window.shortest_pulse_ps for _, window in results))
-    figure("repeat_gap_deg", abs(repeat_gap))
-    figure("step_3_4_deg", measured[4] - measured[3])
-    figure("drift_max_deg", max(abs(window.drift_deg) for _, window in results))
-
-    # Split the error between the summing node and the chain after it
-    at_node = phase.unwrap(codes, node_phases)
-    node_measured = {}
-    for code, value in zip(codes[:-1], at_node[:-1]):
-        node_measured.setdefault(code, value)
-    node_errors = phase.errors(listed, [node_measured[code] for code in listed])
-    chain_errors = [a - b for a, b in zip(error_values, node_errors)]
-    chain_errors = [e - float(np.mean(chain_errors)) for e in chain_errors]
+    figures, listed, node_errors, chain_errors = steps_figures(results, node_phases, len(parts[-1][0]))
     for code, node_error, chain_error in zip(listed, node_errors, chain_errors):
         say(f"code {code:3d}: summing node error {node_error:+7.3f} deg, chain error {chain_error:+7.3f} deg")
-    figure("sum_error_max_deg", phase.largest_error(node_errors))
-    figure("chain_error_max_deg", phase.largest_error(chain_errors))
+    for name, value in figures.items():
+        figure(name, value)
 
     # Take the decision at the inverters
     decisions = [decision(columns, slot, periods=2) for slots, columns in parts for slot in slots]
@@ -453,6 +472,13 @@ def settle():
     figure("settled_ns", stop)
 
 
+def largest_deviation(values, centre):
+    """Largest distance of any value from the centre."""
+    if not len(values):
+        raise BenchError("no value to rank")
+    return max(abs(value - centre) for value in values)
+
+
 def duty():
     """Duty cycle at codes 0 and 32, with the mismatch of the sample that signoff gives."""
     results = []
@@ -460,7 +486,7 @@ def duty():
         results.extend(code_phases(slots, columns, periods=4))
     for code, window in results:
         figure(f"duty_code_{code}_pct", window.duty_pct)
-    figure("deviation_max_pct", max(abs(window.duty_pct - 50.0) for _, window in results))
+    figure("deviation_max_pct", largest_deviation([window.duty_pct for _, window in results], 50.0))
 
 
 def power():
@@ -476,41 +502,106 @@ def power():
 
 
 def edge_deviation(edges, start, stop):
-    """Peak-to-peak deviation of edge times from a straight-line fit, in ps."""
+    """Peak-to-peak deviation of edge times from a straight-line fit, in ps.
+
+    The edges must follow each other a period apart from start to stop, so a missing, doubled
+    or late edge, or a silent stretch at either end of the window, is refused.
+    """
     chosen = np.array([t for t in edges if start <= t < stop])
     if chosen.size < 20:
         raise BenchError(f"only {chosen.size} edges between {start * 1e9:g} and {stop * 1e9:g} ns")
     index = np.arange(chosen.size)
     if np.any(np.abs(np.diff(chosen) - PERIOD_NS * 1e-9) > 0.2e-9):
         raise BenchError("an edge is missing or doubled in the supply window")
+    if chosen[0] - start > 1.2 * PERIOD_NS * 1e-9 or stop - chosen[-1] > 1.2 * PERIOD_NS * 1e-9:
+        raise BenchError(f"the edges cover only {chosen[0] * 1e9:.3f} to {chosen[-1] * 1e9:.3f} ns of the window "
+                         f"{start * 1e9:g} to {stop * 1e9:g} ns")
     slope, offset = np.polyfit(index, chosen, 1)
     residual = chosen - (slope * index + offset)
     return 1e12 * (residual.max() - residual.min())
 
 
+def supply_figures(time, out, threshold, slots):
+    """Edge movement of each code slot and edge direction under the supply sine, in ps peak to peak.
+
+    Each fit runs from 1 ns after the slot's window opens to the slot's end, over two ripple
+    periods at 100 MHz or more.
+    """
+    rising, falling = phase.crossings(time, out, threshold)
+    figures = {}
+    for slot in slots:
+        start, stop = (slot.window_ns + 1.0) * 1e-9, slot.end_ns * 1e-9
+        if stop - start < 20e-9:
+            raise BenchError("the supply window is shorter than two ripple periods")
+        for name, edges in (("rising", rising), ("falling", falling)):
+            figures[f"edge_pp_{name}_code_{slot.code}_ps"] = edge_deviation(edges, start, stop)
+    return figures
+
+
 def supply():
     # Ripple the supply by 20 mV pp at 100 MHz from the start of the run
-    worst = 0.0
+    figures = {}
     for slots, columns in simulate("supply", ["v(out)"], supply="sin({vdd} 10m 100meg)"):
-        rising, falling = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
-        for slot in slots:
-            # Fit over two ripple periods at 100 MHz and more
-            start, stop = (slot.window_ns + 1.0) * 1e-9, slot.end_ns * 1e-9
-            if stop - start < 20e-9:
-                raise BenchError("the supply window is shorter than two ripple periods")
-            for name, edges in (("rising", rising), ("falling", falling)):
-                value = edge_deviation(edges, start, stop)
-                figure(f"edge_pp_{name}_code_{slot.code}_ps", value)
-                worst = max(worst, value)
-    figure("edge_pp_ps", worst)
+        figures.update(supply_figures(columns["time"], columns["v(out)"], CORNER_VDD / 2, slots))
+    for name, value in figures.items():
+        figure(name, value)
+    figure("edge_pp_ps", max(figures.values()))
+
+
+def startup_settle(reference_time, reference_out, reference_window, time, out, ramp_end, stop,
+                   threshold, frequency=FREQUENCY):
+    """Time from the end of the supply ramp until every edge lies within 1 deg of the settled phase.
+
+    The settled phase of each edge direction comes from the reference waveform's edges inside
+    reference_window. Each edge of the start-up waveform after ramp_end is wrapped into half a
+    period, since the divider may lock in either of its two states. A stretch without edges longer
+    than 1.5 periods, the lead-in after the ramp included, counts as unsettled up to the edge that
+    ends it. The last STARTUP_CONFIRM_NS before stop must hold every edge within 0.5 deg, else the
+    run is refused. Returns the settle time in ns and whether the divider came up in the other state.
+    """
+    period = 1.0 / frequency
+    settled_edges = phase.crossings(reference_time, reference_out, threshold)
+    edges = phase.crossings(time, out, threshold)
+    if np.asarray(time)[-1] < stop - 0.5 * period:
+        raise BenchError(f"the start-up run ends at {np.asarray(time)[-1] * 1e9:.3f} ns, before {stop * 1e9:g} ns")
+    last_bad, halves = ramp_end, set()
+    for name, settled_times, times in zip(("rising", "falling"), settled_edges, edges):
+        chosen = [t for t in settled_times if reference_window[0] <= t < reference_window[1]]
+        if len(chosen) < 4:
+            raise BenchError(f"too few {name} edges in the reference window")
+        target = np.angle(np.mean(np.exp(2j * math.pi * frequency * np.array(chosen))))
+        times = np.array([t for t in times if ramp_end <= t < stop])
+        if times.size < 20:
+            raise BenchError(f"only {times.size} {name} edges after the supply ramp")
+
+        # Refuse a run that falls silent before its end
+        if stop - times[-1] > 1.5 * period:
+            raise BenchError(f"no {name} edge in the last {(stop - times[-1]) * 1e9:.2f} ns of the run")
+
+        # Wrap each edge's error into half a period, since the divider may lock in its other state
+        error = np.degrees((2 * math.pi * frequency * times - target + math.pi) % (2 * math.pi) - math.pi)
+        late = times >= stop - STARTUP_CONFIRM_NS * 1e-9
+        halves.add(bool(abs(np.mean(error[late])) > 90.0))
+        error = (error + 90.0) % 180.0 - 90.0
+        if np.any(np.abs(error[late]) > STARTUP_CONFIRM_DEG):
+            raise BenchError(f"{name} edges stand {np.abs(error[late]).max():.2f} deg off the settled phase in "
+                             f"the last {STARTUP_CONFIRM_NS:g} ns of the run")
+        bad = times[np.abs(error) > STARTUP_TOLERANCE_DEG]
+        if bad.size:
+            last_bad = max(last_bad, bad[-1])
+
+        # Count a stretch with no edge as unsettled, the lead-in after the ramp included
+        gaps = np.nonzero(np.diff(np.concatenate(([ramp_end], times))) > 1.5 * period)[0]
+        if gaps.size:
+            last_bad = max(last_bad, times[gaps[-1]])
+    return (last_bad - ramp_end) * 1e9, True in halves
 
 
 def startup():
-    """Time from the end of the supply ramp until every edge lies within 1 deg of the settled phase.
+    """Start-up from zero beside a short run from the set state, whose phase it must reach.
 
     The settled phase comes from a short transient from the set state at code 0, run beside the
     start-up transient, so the start-up run needs to last only until it has reached that phase.
-    The divider may come up in either of its two states, which differ by half a period.
     """
     folder = run_folder()
     rise = stimulus.slots_of("startup")[0]
@@ -523,41 +614,16 @@ def startup():
     columns = read_columns(folder / "startup.txt", ["v(out)"])
     reference = read_columns(folder / "startup_reference.txt", ["v(out)"])
 
-    # Take the settled phase of each edge from the reference window
+    # Take the settled phase from the reference window
     window = phase.measure(reference["time"], reference["v(out)"], CORNER_VDD / 2, settled[0].window_ns * 1e-9,
                            4, FREQUENCY, stimulus.REFERENCE_NS * 1e-9)
     say(f"settled phase {window.phase_deg:.3f} deg, duty {window.duty_pct:.2f} %")
-    settled_edges = phase.crossings(reference["time"], reference["v(out)"], CORNER_VDD / 2)
-    edges = phase.crossings(columns["time"], columns["v(out)"], CORNER_VDD / 2)
-    ramp_end, stop = STARTUP_RAMP_NS * 1e-9, (rise.end_ns + 1.0) * 1e-9
-    last_bad, halves = ramp_end, set()
-    for name, settled_times, times in zip(("rising", "falling"), settled_edges, edges):
-        chosen = [t for t in settled_times if settled[0].window_ns * 1e-9 <= t < settled[0].end_ns * 1e-9]
-        if len(chosen) < 4:
-            raise BenchError(f"too few {name} edges in the reference window")
-        target = np.angle(np.mean(np.exp(2j * math.pi * FREQUENCY * np.array(chosen))))
-        times = np.array([t for t in times if ramp_end <= t < stop])
-        if times.size < 20:
-            raise BenchError(f"only {times.size} {name} edges after the supply ramp")
-
-        # Wrap each edge's error into half a period, since the divider may lock in its other state
-        error = np.degrees((2 * math.pi * FREQUENCY * times - target + math.pi) % (2 * math.pi) - math.pi)
-        late = times >= stop - STARTUP_CONFIRM_NS * 1e-9
-        halves.add(bool(abs(np.mean(error[late])) > 90.0))
-        error = (error + 90.0) % 180.0 - 90.0
-        if np.any(np.abs(error[late]) > STARTUP_CONFIRM_DEG):
-            raise BenchError(f"{name} edges stand {np.abs(error[late]).max():.2f} deg off the settled phase in "
-                             f"the last {STARTUP_CONFIRM_NS:g} ns of the run")
-        bad = times[np.abs(error) > STARTUP_TOLERANCE_DEG]
-        if bad.size:
-            last_bad = max(last_bad, bad[-1])
-
-        # Count a period with no edge as unsettled
-        gaps = np.nonzero(np.diff(times) > 1.5 * PERIOD_NS * 1e-9)[0]
-        if gaps.size:
-            last_bad = max(last_bad, times[gaps[-1] + 1])
-    say(f"divider in the {'other' if True in halves else 'same'} state as the set state")
-    figure("settle_ns", (last_bad - ramp_end) * 1e9)
+    settle_ns, other = startup_settle(reference["time"], reference["v(out)"],
+                                      (settled[0].window_ns * 1e-9, settled[0].end_ns * 1e-9),
+                                      columns["time"], columns["v(out)"], STARTUP_RAMP_NS * 1e-9,
+                                      (rise.end_ns + 1.0) * 1e-9, CORNER_VDD / 2)
+    say(f"divider in the {'other' if other else 'same'} state as the set state")
+    figure("settle_ns", settle_ns)
 
 
 BENCHES = {"steps": steps, "sweep": sweep, "settle": settle, "duty": duty, "power": power, "supply": supply,

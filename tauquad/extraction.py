@@ -16,7 +16,10 @@ SHARED_DIFFUSION = 0.38e-6
 MINIMUM_FINGER = 0.15e-6
 
 # Reduction defaults
-QUIET_NETS = ("VDD", "VSS", "VBU")
+# Keep VDD out of the quiet nets, because the supply bench drives it through the package and a
+# coupling from a signal net to VDD carries the supply sine into that net.
+QUIET_NETS = ("VSS", "VBU")
+DRIVEN_NETS = ("VDD",)
 GROUND = "VSS"
 SMALLEST_CAPACITOR = 0.05e-15
 SIGNAL_NETS = ("IN_.*", "SUM_.*", "array_.*")
@@ -209,8 +212,10 @@ def merge_resistors(resistors, capacitors, fixed):
             return [tuple(item) for item in resistors]
 
 
-def reduce_capacitors(capacitors, quiet, ground, smallest, neighbours=None, signal=lambda net: True):
+def reduce_capacitors(capacitors, quiet, ground, smallest, neighbours=None, signal=lambda net: True, driven=()):
     """Capacitors lumped per pair of nets, quiet couplings grounded, far couplings split, the smallest dropped.
+
+    A coupling to a driven net stays a coupling to that net, whatever the other end.
 
     A coupling between two nets that no device or resistor joins adds entries to the circuit
     matrix, and 2366 of them made the factor time of a whole-circuit run 4.5 times the
@@ -224,8 +229,10 @@ def reduce_capacitors(capacitors, quiet, ground, smallest, neighbours=None, sign
         if first == second:
             continue
 
-        # Ground a coupling to a quiet net at its other end
-        if first in quiet and second not in quiet:
+        # Keep a coupling to a driven net, then ground a coupling to a quiet net at its other end
+        if first in driven or second in driven:
+            pass
+        elif first in quiet and second not in quiet:
             first = ground
         elif second in quiet and first not in quiet:
             second = ground
@@ -298,7 +305,8 @@ def schematic_names(text, top):
     return names
 
 
-def merge(text, quiet=QUIET_NETS, ground=GROUND, smallest=SMALLEST_CAPACITOR, signal=None, schematic=None):
+def merge(text, quiet=QUIET_NETS, ground=GROUND, smallest=SMALLEST_CAPACITOR, signal=None, schematic=None,
+          driven=DRIVEN_NETS):
     """Netlist text with parallel devices and series resistors merged and capacitors reduced.
 
     Returns the new text and a dictionary of counts.
@@ -312,6 +320,8 @@ def merge(text, quiet=QUIET_NETS, ground=GROUND, smallest=SMALLEST_CAPACITOR, si
     ports = set(subcircuit.split()[2:])
     if ground not in ports:
         raise ExtractionError(f"the ground net {ground} is no port")
+    if set(quiet) & set(driven):
+        raise ExtractionError(f"{', '.join(sorted(set(quiet) & set(driven)))} cannot be both quiet and driven")
 
     # Merge the devices, named as in the schematic where one is given
     names = schematic_names(schematic, subcircuit.split()[1]) if schematic is not None else None
@@ -337,12 +347,12 @@ def merge(text, quiet=QUIET_NETS, ground=GROUND, smallest=SMALLEST_CAPACITOR, si
     resistors = merge_resistors(resistors, capacitors, ports | nodes_of(kept, [], []))
     if signal is None:
         lumped, dropped_capacitance, split_capacitance = reduce_capacitors(
-            capacitors, set(quiet) & ports, ground, smallest)
+            capacitors, set(quiet) & ports, ground, smallest, driven=set(driven) & ports)
     else:
         pattern = re.compile("|".join(f"(?:{item})" for item in signal))
         lumped, dropped_capacitance, split_capacitance = reduce_capacitors(
             capacitors, set(quiet) & ports, ground, smallest, neighbours_of(kept, resistors),
-            lambda net: bool(pattern.fullmatch(net)))
+            lambda net: bool(pattern.fullmatch(net)), driven=set(driven) & ports)
 
     # Write the elements ahead of .ends
     end = next(index for index, line in enumerate(kept) if line.lower().startswith(".ends"))
@@ -355,6 +365,8 @@ def merge(text, quiet=QUIET_NETS, ground=GROUND, smallest=SMALLEST_CAPACITOR, si
               "capacitance_before": capacitance_before, "capacitance": sum(lumped.values()),
               "capacitance_dropped": dropped_capacitance, "capacitance_split": split_capacitance,
               "couplings": sum(1 for pair in lumped if ground not in pair),
+              "driven_couplings": sum(value for pair, value in lumped.items()
+                                      if set(pair) & set(driven) and ground not in pair),
               "nodes_before": len(nodes_before),
               "nodes": len(nodes_of(kept, resistors, [(None, *pair, 0) for pair in lumped]))}
     return "\n".join(out) + "\n", counts
@@ -377,6 +389,7 @@ def main():
     parser.add_argument("extracted")
     parser.add_argument("merged")
     parser.add_argument("--quiet", default=",".join(QUIET_NETS), help="nets whose couplings go to ground")
+    parser.add_argument("--driven", default=",".join(DRIVEN_NETS), help="nets whose couplings always stay")
     parser.add_argument("--signal", default=",".join(SIGNAL_NETS),
                         help="patterns of the nets whose couplings among themselves stay; empty keeps all")
     parser.add_argument("--schematic", help="schematic whose device paths the merged devices take")
@@ -385,6 +398,7 @@ def main():
     try:
         text, counts = merge(Path(arguments.extracted).read_text(), quiet=arguments.quiet.split(","),
                              smallest=arguments.smallest,
+                             driven=[net for net in arguments.driven.split(",") if net],
                              signal=arguments.signal.split(",") if arguments.signal else None,
                              schematic=Path(arguments.schematic).read_text() if arguments.schematic else None)
     except (OSError, ExtractionError) as error:
@@ -400,6 +414,7 @@ def main():
           f"couplings, {counts['capacitance_dropped'] * 1e15:.2f} fF dropped")
     print(f"extraction: {counts['capacitance_split'] * 1e15:.1f} fF of couplings between nets that share no device "
           f"split to ground at both ends")
+    print(f"extraction: {counts['driven_couplings'] * 1e15:.1f} fF of couplings to {arguments.driven} kept")
     print(f"extraction: wrote {arguments.merged}")
 
 

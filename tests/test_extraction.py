@@ -141,20 +141,46 @@ def test_port_between_resistors_stays():
 
 
 def test_quiet_couplings_go_to_ground():
-    # Ground the couplings to VDD and VBU and add them to the ground capacitor
+    # Ground the couplings to VBU and add them to the ground capacitor
     text = HEADER + (
         "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
         "C0 A VSS 1f\n"
-        "C1 A VDD 2f\n"
         "C2 VBU A 3f\n"
         "C3 A B 4f\n"
         "C4 VBU VSS 5f\n") + FOOTER
     merged, counts = merge(text)
     found = capacitors(merged)
-    assert found[frozenset(("A", "VSS"))] == pytest.approx(6e-15)
+    assert found[frozenset(("A", "VSS"))] == pytest.approx(4e-15)
     assert found[frozenset(("A", "B"))] == pytest.approx(4e-15)
     assert found[frozenset(("VBU", "VSS"))] == pytest.approx(5e-15)
     assert counts["capacitance"] == pytest.approx(counts["capacitance_before"])
+
+
+@pytest.mark.parametrize("signal", [None, ["IN_.*"]])
+def test_couplings_to_the_supply_stay(signal):
+    # Keep a signal net's coupling to VDD, which the supply bench drives, also where no device joins them
+    text = ".subckt core IN_P IN_N G VDD VSS VBU\n" + (
+        "X0 A G IN_P VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
+        "C0 IN_N VDD 25.1f\n"
+        "C1 VDD IN_P 0.05f\n"
+        "C2 A VDD 2f\n"
+        "C3 VDD VBU 3f\n"
+        "C4 IN_N VSS 1f\n") + ".ends core\n"
+    merged, counts = merge(text, signal=signal)
+    found = capacitors(merged)
+    assert found[frozenset(("IN_N", "VDD"))] == pytest.approx(25.1e-15)
+    assert found[frozenset(("IN_P", "VDD"))] == pytest.approx(0.05e-15)
+    assert found[frozenset(("A", "VDD"))] == pytest.approx(2e-15)
+    assert found[frozenset(("VBU", "VDD"))] == pytest.approx(3e-15)
+    assert found[frozenset(("IN_N", "VSS"))] == pytest.approx(1e-15)
+    assert counts["driven_couplings"] == pytest.approx(30.15e-15)
+    assert counts["capacitance_split"] == 0
+
+
+def test_net_both_quiet_and_driven_fails():
+    with pytest.raises(ExtractionError, match="both quiet and driven"):
+        merge(HEADER + "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n" + FOOTER,
+              quiet=("VDD", "VSS"))
 
 
 def test_smallest_capacitors_are_dropped_and_counted():
@@ -171,7 +197,7 @@ def test_small_couplings_to_quiet_nets_add_up_before_the_cut():
     # Keep small pieces that together make a capacitor worth keeping
     text = HEADER + (
         "X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n"
-        "C0 A VDD 0.03f\n"
+        "C0 A VBU 0.03f\n"
         "C1 A VSS 0.03f\n") + FOOTER
     merged, counts = merge(text, smallest=0.05e-15)
     assert capacitors(merged)[frozenset(("A", "VSS"))] == pytest.approx(0.06e-15)

@@ -123,12 +123,13 @@ def test_garbled_input_is_refused():
         phase.crossings(time[::-1], voltage, 0.6)
 
 
-def test_duty_and_shortest_pulse():
-    # Shift the threshold so the high time is 40 percent of the period
+@pytest.mark.parametrize("duty", [40.0, 60.0])
+def test_duty_and_shortest_pulse(duty):
+    # Shift the threshold so the high time is the given share of the period, the shorter pulse once high and once low
     time, voltage = clock(0.0)
-    threshold = 0.6 + 0.5 * math.cos(math.pi * 0.4)
+    threshold = 0.6 + 0.5 * math.cos(math.pi * duty / 100.0)
     window = phase.measure(time, voltage, threshold, 2e-9, 8, FREQUENCY, REFERENCE)
-    assert abs(window.duty_pct - 40.0) < 0.01
+    assert abs(window.duty_pct - duty) < 0.01
     assert abs(window.shortest_pulse_ps - 400.0) < 0.1
     assert abs(angle_gap(window.phase_deg, 0.0)) < 0.01
 
@@ -155,6 +156,10 @@ def test_worst_picks_in_both_orders(order):
     steps = [0.0, 1.2, 1.5][::order]
     expected_step = -1.2 if order < 0 else 0.3
     assert phase.smallest_step(steps) == pytest.approx(expected_step)
-    assert phase.largest_error([0.4, -0.9, 0.2][::order]) == pytest.approx(0.9)
     low, high = phase.duty_extremes([49.1, 51.7, 50.2][::order])
     assert (low, high) == (49.1, 51.7)
+
+
+@pytest.mark.parametrize("errors", [[0.4, -0.9, 0.2], [0.2, -0.9, 0.4], [-0.4, 0.9, -0.2], [-0.2, 0.9, -0.4]])
+def test_largest_error_takes_the_worst_of_either_sign(errors):
+    assert phase.largest_error(errors) == pytest.approx(0.9)
