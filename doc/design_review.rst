@@ -23,7 +23,7 @@ marked open has no covering run yet, and its row stands in ``signoff/pending``.
      - Serious
      - A common-gate cascode on each side isolates the array drains. The node and the converter
        front end must settle within 40 ps at ss_hot.
-     - ``make summing-node`` (block run, recorded in the design notes). The agreement row and the
+     - ``make block BENCH=summing_node CORNER=ss_hot`` (block run, recorded in the design notes). The agreement row and the
        model test with a 100 ps pole are open.
    * - R2
      - Common-mode feedback leaves the integrator's differential level free, so PMOS mismatch puts
@@ -38,7 +38,8 @@ marked open has no covering run yet, and its row stands in ``signoff/pending``.
      - Serious
      - The converter's CML stages give at least 10 mV/ps, its first CMOS stage is a cross-coupled
        pair of AC-coupled self-biased inverters, and one driver drives OUT.
-     - supply_pushing at every corner, and ``make converter-supply`` at ss_hot and ss_cold.
+     - supply_pushing at every corner, and ``make block BENCH=converter_supply`` at ss_hot and
+       ss_cold.
    * - R4
      - With the triangle DC-coupled, the mixer input pair sits in weak inversion at ss_cold and
        compresses the triangle by 4.8 to 5.9 deg.
@@ -56,8 +57,9 @@ marked open has no covering run yet, and its row stands in ``signoff/pending``.
      - Benches that start from the DC operating point see the integrator clamped for several leak
        time constants, and a start-up figure can call a slow drift settled.
      - Serious
-     - Time constants of at most 25 ns, a set state (.ic) with 20 ns of settling, a measurement
-       that refuses a drifting window, and code 0 repeated at the end of the steps bench.
+     - Time constants of at most 25 ns, a set state (.ic) settled at the opening code of each
+       transient with 8 ns of lead-in before its first code slot, a measurement that refuses a
+       drifting window, and code 0 repeated at the end of the steps bench.
      - The steps bench's repeat_gap_deg row, the drift test of the measurement, and the startup row.
    * - R7
      - A model that reports one zero crossing turns summed pair offset into phase that the

@@ -115,8 +115,8 @@ finished within 10 minutes.
 
 | Bench | Simulated length | CPU time per run | Wall time per run | Runs |
 |---|---|---|---|---|
-| steps | two transients of 81 ns | 581 to 645 s | 498 to 523 s | 4 corners |
-| sweep | four transients of 73 ns | 1051 s | 405 s | tt |
+| steps | two transients of 80 ns | 581 to 645 s | 498 to 523 s | 4 corners |
+| sweep | four transients of 72 ns | 1051 s | 405 s | tt |
 | supply | 64 ns | 231 to 266 s | 393 to 463 s | 4 corners |
 | duty | 36 ns | 122 to 130 s | 164 to 187 s | 8 seeds at tt |
 | power | 20 ns | 72 s | 121 s | tt |
