@@ -5,17 +5,32 @@ PDK_ROOT ?= /opt/pdk
 JOBS ?= 8
 CORNER ?= tt
 DECODER := build/decoder/decoder_cosim.vvp
+GATES := build/decoder/decoder_gates.spice
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl stimulus sim test decoder block crossed clean
+.PHONY: all rtl decoder-netlist stimulus sim test decoder block crossed clean
 
 all: rtl
 
-# Compile the decoder for co-simulation
-rtl: $(DECODER)
+# Compile the decoder for co-simulation, and its gate netlist for the power bench
+rtl: $(DECODER) decoder-netlist
 
 $(DECODER): rtl/decoder.sv tb/decoder_cosim.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/decoder.sv tb/decoder_cosim.sv
+
+# Synthesise the decoder onto the kit's typical cells and write it for ngspice
+# Set TMPDIR, because abc makes its scratch folder there and fails on an inherited one that does not exist.
+decoder-netlist: $(GATES)
+
+$(GATES): rtl/decoder.sv tauquad/decoder_power.py
+	@mkdir -p $(dir $@)
+	TMPDIR=/tmp yosys -q -l build/decoder/yosys.log -p "read_slang rtl/decoder.sv --top decoder; \
+	  synth -top decoder -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; \
+	  write_json build/decoder/decoder_gates.json"
+	$(PYTHON) -m tauquad.decoder_power build/decoder/decoder_gates.json $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
 # Regenerate the code sources of the deck benches
 stimulus:
@@ -40,7 +55,7 @@ crossed:
 
 # Build from source, run the tests and the whole sign-off, then print what is open
 # Run the drawn core's sign-off beside the whole circuit's on one job, since most of it is DRC and LVS
-test: rtl extracted
+test: rtl decoder-netlist extracted
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build
 	@echo "test: signoff run signoff/mixers.toml in the background, log in build/mixers_signoff.log"

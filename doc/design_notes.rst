@@ -1260,3 +1260,52 @@ summing-node error comes with the extracted core and the new bench, not with the
 of the extracted load and the shorter settle before each part's first code causes it was not
 isolated, and the 45 fF advancing coupling was not sized again for the extracted load.
 
+
+Decoder power
+-------------
+
+The decoder of the whole-circuit benches runs in Icarus and draws nothing, so the power row did
+not count it. The power bench now runs a second ngspice transient beside the whole circuit, on
+the decoder as the kit's standard cells. ``make decoder-netlist``, which ``make rtl`` runs,
+synthesises the decoder with Yosys onto the cells of the kit's typical Liberty and writes it as a
+SPICE subcircuit. It maps to 111 cells, of which 36 are sg13g2_dfrbpq_1. The cells' transistor
+netlists come from the kit's standard-cell SPICE through the power bench's ``cell`` list, as the
+load buffers do, and the corner's header gives their MOS models.
+
+The decoder runs from its own supply at the corner's VDD. Its update clock, reset and code enter
+as in the whole circuit, 250 MHz through 1 kohm with 50 ps edges, the reset released at 1 ns and
+the code held at 32. Each of the 36 outputs drives 200 ohm into 1.4 fF. The capacitance stands
+in for a mixer slice's segment driver, an inverter of 0.3 and 0.6 um at 0.13 um, and is the
+2.87 fF of sg13g2_inv_1 in the typical Liberty scaled by width. The bench averages the decoder's
+supply power over ten update periods from 8 to 48 ns and adds it to the analog figure. At a held
+code only the registers' clock moves, so this is the figure that the row defines at code 32.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Share
+   * - analog_power_mw, analog blocks
+     - 7.559 mW
+     - 97.7%
+   * - decoder_power_mw, gate-level decoder
+     - 0.175 mW
+     - 2.3%
+   * - power_mw, the row's figure
+     - 7.734 mW
+     -
+
+The run was ``signoff sim signoff/tauquad.toml power --corner tt`` on the extracted core. Its
+two ngspice runs took 58 s of CPU in 32 s, 27 s for the whole circuit and 32 s for the decoder.
+Steps of up to 50 ps in the decoder's run gave 0.1751 mW in 28 s, against 0.1748 mW in 74 s at
+10 ps (copies of the decoder's deck at tt).
+
+The update clock source delivers a further 0.043 mW to charge the 36 clock pins through its
+1 kohm. The bench prints it and does not count it, as it does not count the 2 GHz clock's
+sources. The netlist has no clock tree, because the decoder's flow is not built yet.
+
+The kit's typical Liberty gives 0.21 mW for the registers' clock pins in the same states, with
+8 registers holding 1 and 28 holding 0, which is 20% more than the simulation. The kit's cell
+netlists carry no layout wiring, which likely accounts for most of the difference. Both stand
+below the earlier estimate of 0.32 mW (Design review, E6).

@@ -463,16 +463,82 @@ def duty():
     figure("deviation_max_pct", max(abs(window.duty_pct - 50.0) for _, window in results))
 
 
-def power():
-    """Supply power at code 32, averaged over ten output cycles, load buffers excluded."""
-    (slots, columns), = simulate("power", ["v(vdd_pad)", "i(vsupply)"])
-    start, stop = POWER_WINDOW_NS[0] * 1e-9, POWER_WINDOW_NS[1] * 1e-9
+# Power bench supplies
+POWER_SAVED = ["v(vdd_pad)", "i(vsupply)"]
+
+# Gate-level decoder of the power bench, ten update cycles after the reset at 1 ns and the first code
+DECODER_WINDOW_NS = (8.0, 48.0)
+DECODER_STOP_NS = 49.0
+DECODER_SAVED = ["v(vdd_decoder)", "i(vdecoder)", "v(update_source)", "i(vupdate)"]
+
+
+def mean_power(columns, voltage, current, start_ns, stop_ns):
+    """Mean power that a source delivers over a window, in mW, from its voltage and current."""
     time_points = columns["time"]
-    inside = (time_points >= start) & (time_points <= stop)
-    if time_points[-1] < stop or inside.sum() < 100:
-        raise BenchError("the power run does not cover its averaging window")
-    drawn = -columns["v(vdd_pad)"][inside] * columns["i(vsupply)"][inside]
-    figure("power_mw", 1e3 * INTEGRATE(drawn, time_points[inside]) / (time_points[inside][-1] - time_points[inside][0]))
+    start, stop = start_ns * 1e-9, stop_ns * 1e-9
+    inside = (time_points > start) & (time_points < stop)
+    if time_points[0] > start or time_points[-1] < stop or inside.sum() < 100:
+        raise BenchError(f"the run does not cover the window from {start_ns:g} to {stop_ns:g} ns")
+    drawn = -columns[voltage] * columns[current]
+
+    # Close the window at its ends by interpolation
+    times = np.concatenate(([start], time_points[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time_points, drawn)], drawn[inside],
+                             [np.interp(stop, time_points, drawn)]))
+    return 1e3 * INTEGRATE(values, times) / (stop - start)
+
+
+def decoder_deck(folder, name, slots):
+    """Write the deck of the gate-level decoder at the code of the power bench, on its own supply."""
+    from tauquad import decoder_power
+
+    netlist = ROOT / "build" / "decoder" / "decoder_gates.spice"
+    if not netlist.exists():
+        raise BenchError(f"{netlist} is missing; run make rtl first")
+    text = netlist.read_text()
+
+    # Check that signoff gives every cell the netlist uses
+    given = decoder_power.cell_ports(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    missing = [cell for cell in decoder_power.used_cells(text) if cell not in given]
+    if missing:
+        raise BenchError(f"the power bench's cell list in signoff/tauquad.toml lacks {' '.join(missing)}")
+    ports = decoder_power.cell_ports(text)[decoder_power.SUBCIRCUIT][:-2]
+    say(f"{name}: gate-level decoder at code {slots[0].code}, {DECODER_STOP_NS:g} ns")
+    lines = [f"* Tauquad {name}",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             *decoder_power.deck_lines(netlist, ports, (ROOT / "tb" / "whole_circuit.inc").read_text(),
+                                       stimulus.code_sources(slots), DECODER_STOP_NS, DECODER_SAVED,
+                                       f"{name}.txt")]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def power():
+    """Supply power at code 32 of the analog blocks and of the decoder, load buffers excluded.
+
+    The analog blocks run as transistors with the decoder co-simulated in Icarus, which draws
+    nothing. Beside them the decoder runs alone as the kit's standard cells from its own supply.
+    """
+    folder = run_folder()
+    (slots,) = stimulus.parts_of("power")
+    decks = [whole_circuit_deck(folder, "power_1", slots, POWER_SAVED), decoder_deck(folder, "power_decoder", slots)]
+    run_ngspice(decks, folder)
+
+    # Average each supply over its window
+    analog = mean_power(read_columns(folder / "power_1.txt", POWER_SAVED), *POWER_SAVED, *POWER_WINDOW_NS)
+    decoder_columns = read_columns(folder / "power_decoder.txt", DECODER_SAVED)
+    decoder = mean_power(decoder_columns, *DECODER_SAVED[:2], *DECODER_WINDOW_NS)
+    clock = mean_power(decoder_columns, *DECODER_SAVED[2:], *DECODER_WINDOW_NS)
+    total = analog + decoder
+    say(f"analog blocks {analog:.3f} mW ({100 * analog / total:.1f} %), decoder {decoder:.3f} mW "
+        f"({100 * decoder / total:.1f} %), total {total:.3f} mW")
+    say(f"the update clock source delivers {clock:.4f} mW to charge the decoder's clock pins, not counted, "
+        f"as the 2 GHz clock's sources are not")
+    figure("analog_power_mw", analog)
+    figure("decoder_power_mw", decoder)
+    figure("power_mw", total)
 
 
 def edge_deviation(edges, start, stop):

@@ -58,7 +58,7 @@ runs ended in SIGNOFF OPEN.
 | duty_high | steps.duty_max_pct | at most 53% | 51.28 | 51.49 | 51.40 | 50.83 | met |
 | duty_mismatch | duty.deviation_max_pct, 8 seeds | at most 3% | 1.30 | | | | met |
 | supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.27 | 4.05 | 4.12 | 1.89 | met |
-| power | power.power_mw, code 32 | at most 8 mW | 7.56 | | | | met (decoder not counted, design review E6) |
+| power | power.power_mw, code 32, analog blocks and decoder | at most 8 mW | 7.73 | | | | met, analog blocks 7.56 mW (97.7%) and decoder 0.175 mW (2.3%), from `signoff sim` of power at tt, extracted core |
 | cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 54.8 | 53.4 | 62.3 | 52.9 | met |
 | startup | startup.settle_ns | at most 200 ns | 62.2 | 74.4 | 143.4 | 48.6 | met |
 | decoder_bench | decoder.failures | 0 | 0 | | | | met |
@@ -106,8 +106,9 @@ The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (S
 
 Each ngspice run is one thread. The stepped bench runs two transients side by side, each from
 the set state at code 0, the sweep four, one for each quadrant from the set state at its first
-code, and the start-up bench the start-up beside a 16 ns run from the set state. The other benches
-run one transient. The whole-circuit transients use the trapezoidal rule at reltol 3e-4 with
+code, the start-up bench the start-up beside a 16 ns run from the set state, and the power bench the
+whole circuit beside the decoder as the kit's standard cells. The other benches run one transient.
+The whole-circuit transients use the trapezoidal rule at reltol 3e-4 with
 steps of up to 10 ps (the start-up bench 1e-3 and 20 ps). Each command bench prints the CPU time
 of its ngspice runs. The table gives the clean-clone run of `.ci/run` on 8 cores, where up to
 eight runs and their parts shared the cores. `.ci/run` took 21 minutes 55 seconds, and every run
@@ -119,7 +120,7 @@ finished within 10 minutes.
 | sweep | four transients of 73 ns | 1051 s | 405 s | tt |
 | supply | 64 ns | 231 to 266 s | 393 to 463 s | 4 corners |
 | duty | 36 ns | 122 to 130 s | 164 to 187 s | 8 seeds at tt |
-| power | 20 ns | 72 s | 121 s | tt |
+| power | 20 ns of the whole circuit beside 49 ns of the gate-level decoder | 58 s for both, from `signoff sim` at tt | 32 s, from `signoff sim` at tt | tt |
 | startup | 200 ns from zero, beside 16 ns from the set state | 446 to 524 s | 510 to 591 s | 4 corners |
 | cmfb | .op and .ac | at most the wall time | 4 to 9 s | 4 corners |
 | frontend_supply | 68 ns, front end only | at most the wall time | 292 to 309 s | ss_cold, ss_hot |
