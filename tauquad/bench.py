@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tauquad import phase, stimulus
+from tauquad import decoder_power, phase, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 1e9
@@ -516,8 +516,6 @@ def mean_power(columns, voltage, current, start_ns, stop_ns):
 
 def decoder_deck(folder, name, slots):
     """Write the deck of the gate-level decoder at the code of the power bench, on its own supply."""
-    from tauquad import decoder_power
-
     netlist = ROOT / "build" / "decoder" / "decoder_gates.spice"
     if not netlist.exists():
         raise BenchError(f"{netlist} is missing; run make rtl first")
