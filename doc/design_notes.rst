@@ -1150,6 +1150,163 @@ at ff_cold, and a supply sweep from zero stalled at its first point at tt (``tb/
 extracted). The bench now sets ``gminsteps=0``, so that ngspice goes straight to source stepping,
 and each corner takes about 85 s.
 
+Input wiring of the mixers core
+-------------------------------
+
+The two inputs of each mixer pair carry one triangle in opposite phase, so they should see the
+same capacitance to every rail and to the array and summing nets. In the first drawn core they did
+not. IN_I_P had 0.05 fF to VDD against 25.07 fF on IN_I_N, and IN_Q_P 7.6 fF more in all than
+IN_Q_N (``make extracted`` at the previous commit, Magic's netlist of the extracted core).
+
+You print each input's couplings with the following command. It reads Magic's netlist, gives
+each rail and signal net its own column in fF, lumps the slices' local nets under other, and
+fails on a missing file or a net that the netlist does not hold.
+
+.. code-block:: bash
+
+   python3 -m tauquad.extraction --report-couplings IN_I_P,IN_I_N,IN_Q_P,IN_Q_N build/extracted/tauquad_mixers.spice
+
+The bus order was only one of four causes in ``layout/tauquad_mixers.tcl``.
+
+* IN_I_P lay at the top of the input buses, below the ARRAY_N bus and above a VSS bus. It had no
+  VDD neighbour and 26.36 fF to array_n against about 9.5 fF on the other inputs.
+* Each input reaches its rows on a metal4 trunk in every slice column of its mixer. The IN_P trunk
+  ran 0.9 um from the TAIL_MINUS trunk over three rows, and the IN_N trunk 1.8 um from the SEG_BAR
+  trunk. IN_P had 37.8 fF to the tail_minus nets against 16.0 fF on IN_N, and IN_N 12.7 to
+  15.2 fF to the seg_bar nets against 1.6 fF on IN_P.
+* The buses lay below all four input rows, so the IN_P trunk began one row, 5.9 um, above the
+  IN_N trunk, and the Q trunks ran four bus tracks further than the I trunks.
+* Every input device led its gate up from its first strip, so the IN_N tracks in the rows ran
+  about 3.6 um further to their trunk than the IN_P tracks.
+
+The bus order VSS, IN_I_P, VDD, IN_I_N, VSS, IN_Q_P, VDD, IN_Q_N alone matched the rails within
+3.3 fF but left the totals 5.8 fF apart for I and 9.2 fF apart for Q (``make extracted`` with that
+order alone). The core is now wired as follows.
+
+* The input buses lie between the plus rows and the minus rows. Each input trunk runs from its
+  plus row to its minus row across one row and all the buses, so the four trunks have one length.
+* The buses run VSS, IN_I_P, VDD, IN_I_N, VSS, IN_Q_P, VDD, IN_Q_N, VSS. Each input bus lies
+  between one VDD and one VSS bus, and no input bus runs beside an array bus or a tail track.
+* The trunk places of a slice column lie 0.8 um apart about its centre. The IN_P and IN_N trunks
+  lie 1.6 um either side of the VSS trunk, and a VSS shield runs 1.6 um outside each of them, so
+  each input sees VSS on both sides and no tail, VDD or segment drive trunk.
+* An N input device leads its gate up from its last strip, which mirrors the P input about the
+  column's centre. The single-finger devices of I0 and Q0 keep the first strip, because their last
+  strip is the source.
+
+The common-centroid placement, the port labels and the pin list did not change. The planted
+layout fault still applies with its lines moved by four. The first table gives the couplings
+before the change (``make extracted`` at the previous commit, Magic's netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Total (fF)
+     - VSS (fF)
+     - VDD (fF)
+     - VBU (fF)
+     - array_n (fF)
+     - array_p (fF)
+     - SUM_P and SUM_N (fF)
+   * - IN_I_P
+     - 170.75
+     - 73.36
+     - 0.05
+     - 0.00
+     - 26.36
+     - 9.16
+     - 0
+   * - IN_I_N
+     - 170.23
+     - 72.20
+     - 25.07
+     - 0.00
+     - 9.51
+     - 10.62
+     - 0
+   * - IN_Q_P
+     - 185.49
+     - 75.64
+     - 29.10
+     - 0.00
+     - 9.11
+     - 9.16
+     - 0
+   * - IN_Q_N
+     - 177.87
+     - 73.16
+     - 28.61
+     - 0.00
+     - 9.51
+     - 10.62
+     - 0
+
+The second table gives them after the change (``make extracted``, Magic's netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input
+     - Total (fF)
+     - VSS (fF)
+     - VDD (fF)
+     - VBU (fF)
+     - array_n (fF)
+     - array_p (fF)
+     - SUM_P and SUM_N (fF)
+   * - IN_I_P
+     - 176.73
+     - 104.29
+     - 26.45
+     - 0.00
+     - 7.86
+     - 7.93
+     - 0
+   * - IN_I_N
+     - 177.44
+     - 103.33
+     - 27.57
+     - 0.00
+     - 7.21
+     - 9.26
+     - 0
+   * - IN_Q_P
+     - 177.44
+     - 104.14
+     - 27.61
+     - 0.00
+     - 7.86
+     - 7.90
+     - 0
+   * - IN_Q_N
+     - 177.52
+     - 103.34
+     - 27.57
+     - 0.00
+     - 7.21
+     - 9.26
+     - 0
+
+The inputs of each pair now agree within 1.4 fF on every rail and array net and within 0.8 fF in
+total, and the I and Q pairs within 0.8 fF of each other. IN_I_P and IN_I_N now share 1.95 fF
+against 7.67 fF, and each input has 1.1 to 1.3 fF to the seg_bar nets and as much to the
+seg_drive nets.
+
+The rewiring moves other nets too (same two runs). ARRAY_P rose from 195.6 to 212.2 fF, because
+the top VSS bus now lies 1.3 um below the ARRAY_P bus of the second plus row, and ARRAY_N from
+204.3 to 206.7 fF. Over the 18 slices of one mixer the tail_minus nets rose by 43 fF and the
+tail_plus nets by 21 fF, because the TAIL_MINUS trunk now crosses the buses and both tail trunks
+sit at the column edges. Magic's netlist grew from 2744 capacitors (5261.1 fF) to 2956
+(5611.7 fF), mostly to VSS and VDD, and the reduced core from 6394.4 to 6925.2 fF, still with 820
+capacitors, 594 of them couplings, and 1313.5 fF split against 1133.3 fF. The summing-node lag was
+not run again on the rewired core.
+
+The rewired core passes its own sign-off with no KLayout DRC violation, 398 devices and 45 ports
+matched in LVS, and the planted layout fault caught by LVS. Its unit_agreement row gives 0.042,
+0.110, 0.170 and 0.030% at tt, ss_cold, ss_hot and ff_cold against the 1% limit (``signoff run
+signoff/mixers.toml -j 2``, extracted core, 135 s wall and 231 s CPU).
+
 Extracted core in the whole circuit
 -----------------------------------
 

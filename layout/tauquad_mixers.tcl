@@ -151,7 +151,11 @@ proc weight {slice} {
 # the whole core, any other name a track inside one column. The input drains
 # land straight on the array buses and the input buses sit next to the input
 # rows, because every micron of those nets loads the summing node and the
-# triangles.
+# triangles. The input buses lie between the plus and the minus rows, so each
+# input's trunk runs from its plus row to its minus row across one band and
+# all the buses, and the four trunks have one length. Each input bus lies
+# between one VDD and one VSS bus, and VSS buses close the group, so no input
+# bus runs beside an array bus or a tail track.
 set bands {
     dummy_top    {VSS*}               {VSS*}
     source_top   {VSS* VBU*}          {STEER_B VSS*}
@@ -161,9 +165,9 @@ set bands {
     switches     {STEER SEG_DRIVE SEG_BAR} {TAIL_PLUS TAIL_MINUS}
     input_plus_p {TAIL_PLUS IN_P}     {ARRAY_N*}
     input_plus_n {TAIL_PLUS IN_N}     {ARRAY_P*}
+    buses        {VSS* IN_I_P* VDD* IN_I_N* VSS* IN_Q_P* VDD* IN_Q_N* VSS*} {}
     input_minus_p {TAIL_MINUS IN_P}   {ARRAY_P*}
     input_minus_n {TAIL_MINUS IN_N}   {ARRAY_N*}
-    buses        {IN_I_P* VSS* IN_I_N* VDD* IN_Q_P* VSS* IN_Q_N* VDD*} {}
     driver_n     {VSS* SEG SEG_BAR}   {SEG_BAR SEG_DRIVE}
     driver_p     {VDD* SEG SEG_BAR}   {SEG_BAR SEG_DRIVE}
 }
@@ -259,7 +263,7 @@ proc net {column band track} {
 
 # Generate every device and size the columns
 # A column holds its widest device row with 0.8 um to spare, and a slice
-# column never less than the 9.9 um that its eleven trunk places take.
+# column never less than the 9.9 um that its thirteen trunk places take.
 array set widest {tap 3.0 slice 9.9 cascode 0.0}
 foreach column $columns {
     set kind [dict get $column kind]
@@ -305,9 +309,14 @@ proc role {column name} {
     return $name
 }
 
-# Trunk places in a slice column, 0.9 um apart
-set trunk_slot {VSS 0 ARRAY_P 1 STEER 2 TAIL_MINUS 2 IN_P 3 VDD 4 ARRAY_N 5
-                TAIL_PLUS 6 IN_N 7 SEG 8 STEER_B 8 SEG_BAR 9 VBU 9 SEG_DRIVE 10}
+# Trunk places in a slice column, 0.8 um apart and counted from its centre
+# The two input trunks lie mirrored about the VSS trunk, each between it and
+# a VSS shield at the same distance, with a free place on either side. The
+# P and N inputs then see VSS alone over their whole run. A tail, VDD or
+# segment drive trunk beside one input made the couplings unequal.
+set trunk_slot {TAIL_PLUS -6 VBU -6 VDD -6 SEG_BAR -5 STEER_B -5 STEER -4
+                IN_P -2 VSS 0 IN_N 2 SEG 4 SEG_DRIVE 5 TAIL_MINUS 6}
+set shield_slots {-4 4}
 
 cellname create tauquad_mixers
 load tauquad_mixers
@@ -480,11 +489,20 @@ foreach column $columns {
             set last [expr {$origin_x + [lindex $strips end 0]}]
             set gate_y [expr {$origin_y + [dict get $shape gate_bottom]}]
             rect metal1 [expr {$first - 0.13}] $gate_y [expr {$last + 0.13}] [expr {$gate_y + 0.3}]
-            via via1 metal1 metal2 $first [expr {$gate_y + 0.15}]
+
+            # Lead an N input's gate from the last strip, mirroring the P input
+            # about the column's centre, so both inputs' tracks in the row have
+            # one length. A single finger keeps the first strip, because its
+            # last strip is the source, which leaves upwards too.
+            set lead $first
+            if {$gate eq "IN_N" && [llength $strips] % 2 == 1} {
+                set lead $last
+            }
+            via via1 metal1 metal2 $lead [expr {$gate_y + 0.15}]
             set target $upper_y($gate)
-            rect metal2 [expr {$first - 0.13}] $gate_y [expr {$first + 0.13}] [expr {$target + 0.15}]
-            via via2 metal2 metal3 $first $target
-            lappend via_x($band,$gate) $first
+            rect metal2 [expr {$lead - 0.13}] $gate_y [expr {$lead + 0.13}] [expr {$target + 0.15}]
+            via via2 metal2 metal3 $lead $target
+            lappend via_x($band,$gate) $lead
 
             # Lead drains down and sources up
             set index 0
@@ -554,11 +572,11 @@ foreach column $columns {
         }
         if {[dict get $column kind] eq "slice"} {
             set slot [dict get $trunk_slot [role $column $name]]
+            set trunk_at($name) [expr {$centre + 0.8 * $slot}]
         } else {
-            set slot $sequence
+            set trunk_at($name) [expr {[dict get $column left] + 0.45 + 0.9 * $sequence}]
             incr sequence
         }
-        set trunk_at($name) [expr {[dict get $column left] + 0.45 + 0.9 * $slot}]
         foreach entry $net_tracks($name) {
             lassign $entry y band track
             lappend via_x($band,$track) $trunk_at($name)
@@ -593,6 +611,29 @@ foreach column $columns {
         rect metal4 [expr {$trunk_x - 0.15}] [expr {[lindex $ys 0] - 0.15}] [expr {$trunk_x + 0.15}] [expr {[lindex $ys end] + 0.15}]
         foreach y $ys {
             via via3 metal3 metal4 $trunk_x $y
+        }
+    }
+
+    # Shield the input trunks on their outer sides
+    # Each shield spans both input trunks and takes VSS from the buses it crosses.
+    if {$kind eq "slice"} {
+        set input_ys {}
+        foreach name [array names trunk_at] {
+            if {[role $column $name] in {IN_P IN_N}} {
+                lappend input_ys {*}[lmap entry $net_tracks($name) {lindex $entry 0}]
+            }
+        }
+        set input_top [tcl::mathfunc::max {*}$input_ys]
+        set input_bottom [tcl::mathfunc::min {*}$input_ys]
+        foreach slot $shield_slots {
+            set shield_x [expr {$centre + 0.8 * $slot}]
+            rect metal4 [expr {$shield_x - 0.15}] [expr {$input_bottom - 0.15}] [expr {$shield_x + 0.15}] [expr {$input_top + 0.15}]
+            foreach entry $net_tracks(VSS) {
+                set y [lindex $entry 0]
+                if {$y > $input_bottom && $y < $input_top} {
+                    via via3 metal3 metal4 $shield_x $y
+                }
+            }
         }
     }
 

@@ -372,16 +372,82 @@ def nodes_of(lines, resistors, capacitors):
     return nodes
 
 
+# Coupling report
+RAILS = ("VDD", "VSS", "VBU")
+
+
+def couplings(text, nets, rails=RAILS, signal=SIGNAL_NETS):
+    """Each named net's total capacitance and its capacitance to every rail and signal net, in F.
+
+    Returns a dictionary from the net to a dictionary that holds the total, one entry per rail
+    and per other signal net of the netlist, and the rest under "other".
+    """
+    lines = join_continuations(text.splitlines())
+    subcircuit = next((line for line in lines if line.lower().startswith(".subckt")), None)
+    capacitors = [element for element in (parse_element(line) for line in lines if line[:1].upper() == "C")
+                  if element is not None]
+    held = nodes_of(lines, [], capacitors) | set(subcircuit.split()[2:] if subcircuit else ())
+    missing = [net for net in nets if net not in held]
+    if missing:
+        raise ExtractionError(f"the netlist holds no net {', '.join(missing)}")
+
+    # Sum the capacitors between each named net and its neighbours
+    between = {net: defaultdict(float) for net in nets}
+    for _, first, second, value in capacitors:
+        if first == second:
+            continue
+        for here, there in ((first, second), (second, first)):
+            if here in between:
+                between[here][there] += value
+
+    # Keep the rails and signal nets apart and lump the rest
+    pattern = re.compile("|".join(f"(?:{item})" for item in signal))
+    named = list(rails) + sorted(net for net in held if pattern.fullmatch(net) and net not in rails)
+    table = {}
+    for net in nets:
+        row = {"total": sum(between[net].values())}
+        row.update((other, between[net].get(other, 0.0)) for other in named if other != net)
+        row["other"] = row["total"] - sum(value for key, value in row.items() if key != "total")
+        table[net] = row
+    return table
+
+
+def report_couplings(path, nets):
+    """Print the coupling table of the named nets in fF, or refuse with a message and status 1."""
+    try:
+        table = couplings(Path(path).read_text(), nets)
+    except (OSError, ExtractionError) as error:
+        print(f"extraction: refused: {error}", file=sys.stderr)
+        return 1
+    names = {key for row in table.values() for key in row} - {"total", "other"}
+    columns = ["total"] + [rail for rail in RAILS if rail in names] + sorted(names - set(RAILS)) + ["other"]
+    width = max(len(column) for column in columns + nets) + 2
+    print(f"extraction: couplings in fF from {path}")
+    print("net".ljust(width) + "".join(column.rjust(width) for column in columns))
+    for net, row in table.items():
+        print(net.ljust(width) + "".join(
+            (f"{row[column] * 1e15:.2f}" if column in row else "-").rjust(width) for column in columns))
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser(description="Reduce an extracted netlist for whole-circuit runs.")
     parser.add_argument("extracted")
-    parser.add_argument("merged")
+    parser.add_argument("merged", nargs="?")
     parser.add_argument("--quiet", default=",".join(QUIET_NETS), help="nets whose couplings go to ground")
     parser.add_argument("--signal", default=",".join(SIGNAL_NETS),
                         help="patterns of the nets whose couplings among themselves stay; empty keeps all")
     parser.add_argument("--schematic", help="schematic whose device paths the merged devices take")
     parser.add_argument("--smallest", type=float, default=SMALLEST_CAPACITOR, help="smallest capacitor kept, in F")
+    parser.add_argument("--report-couplings", metavar="NETS",
+                        help="print the couplings of these comma-separated nets in fF instead of reducing")
     arguments = parser.parse_args()
+
+    # Report couplings instead of reducing
+    if arguments.report_couplings:
+        sys.exit(report_couplings(arguments.extracted, arguments.report_couplings.split(",")))
+    if arguments.merged is None:
+        parser.error("the merged netlist is required unless --report-couplings is given")
     try:
         text, counts = merge(Path(arguments.extracted).read_text(), quiet=arguments.quiet.split(","),
                              smallest=arguments.smallest,

@@ -2,7 +2,7 @@
 
 import pytest
 
-from tauquad.extraction import ExtractionError, finger_junctions, merge
+from tauquad.extraction import ExtractionError, couplings, finger_junctions, merge, report_couplings
 
 HEADER = ".subckt core A B G VDD VSS VBU\n"
 FOOTER = ".ends core\n"
@@ -251,3 +251,52 @@ def test_garbled_size_fails():
 def test_missing_subcircuit_fails():
     with pytest.raises(ExtractionError):
         merge("X0 A G B VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=2u\n")
+
+
+# Coupling report
+REPORT = (".subckt core IN_P IN_N VDD VSS VBU\n"
+          "X0 array_p IN_P x1_tail VSS sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=1u l=1u\n"
+          "C0 IN_P VDD 2f\n"
+          "C1 VDD IN_P 3f\n"
+          "C2 IN_P VSS 4f\n"
+          "C3 IN_N IN_P 1f\n"
+          "C4 IN_P x1_tail 0.5f\n"
+          "C5 IN_N array_p 6f\n"
+          "C6 IN_N VBU 7f\n"
+          ".ends core\n")
+
+
+def test_coupling_report_sums_each_pair():
+    # Sum both VDD lines and lump the local net
+    table = couplings(REPORT, ["IN_P", "IN_N"])
+    print({net: {key: round(value * 1e15, 3) for key, value in row.items()} for net, row in table.items()})
+    expected = {"IN_P": {"total": 10.5, "VDD": 5, "VSS": 4, "VBU": 0, "IN_N": 1, "array_p": 0, "other": 0.5},
+                "IN_N": {"total": 14, "VDD": 0, "VSS": 0, "VBU": 7, "IN_P": 1, "array_p": 6, "other": 0}}
+    for net, row in expected.items():
+        assert table[net] == pytest.approx({key: value * 1e-15 for key, value in row.items()})
+
+
+def test_coupling_report_prints_femtofarads(tmp_path, capsys):
+    # Print one row a net with the total first
+    path = tmp_path / "core.spice"
+    path.write_text(REPORT)
+    assert report_couplings(path, ["IN_N"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[1].split() == ["net", "total", "VDD", "VSS", "VBU", "IN_P", "array_p", "other"]
+    assert lines[2].split() == ["IN_N", "14.00", "0.00", "0.00", "7.00", "1.00", "6.00", "0.00"]
+
+
+def test_coupling_report_refuses_a_missing_net(tmp_path, capsys):
+    # Refuse a net that the netlist does not hold
+    with pytest.raises(ExtractionError, match="IN_Q"):
+        couplings(REPORT, ["IN_P", "IN_Q"])
+    path = tmp_path / "core.spice"
+    path.write_text(REPORT)
+    assert report_couplings(path, ["IN_Q"]) == 1
+    assert "holds no net IN_Q" in capsys.readouterr().err
+
+
+def test_coupling_report_refuses_a_missing_file(tmp_path, capsys):
+    # Refuse a netlist that is not there
+    assert report_couplings(tmp_path / "none.spice", ["IN_P"]) == 1
+    assert "refused" in capsys.readouterr().err
