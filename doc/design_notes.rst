@@ -1333,7 +1333,8 @@ following steps.
   schematic's device probes, for example in ``tb/blocks/mixers_operating_point.sp``, reach it.
 * Series resistor pieces are joined through inner nodes that nothing else touches. The C-only
   extraction has none.
-* Couplings to VDD, VSS and VBU go to ground at their other end.
+* Couplings to VSS and VBU go to ground at their other end. Couplings to VDD stay couplings to
+  VDD, because the supply bench drives VDD through the package.
 * A coupling between two nets that share no device becomes one capacitor to ground at each end,
   unless both nets are input lines, array buses or summing outputs (``IN_*``, ``array_*``,
   ``SUM_*``). This splits 1133 fF and keeps 594 couplings.
@@ -1366,6 +1367,11 @@ following steps.
      - 820
      - 594
      - 6394
+
+The table gives the first drawn core with the first reduction, which moved every coupling to VDD
+onto VSS. With the inputs wired alike (Input wiring of the mixers core) and the couplings to VDD
+kept, ``make extracted`` reads 2956 capacitors (5612 fF) and writes 972 (6925 fF), of which 746
+are couplings and 380 fF are couplings to VDD. It splits 1314 fF.
 
 The split couplings count at both ends, so the reduced netlist holds more capacitance than
 Magic's. signoff matches it to the schematic before each run. The 15 ns copy then took 105 s
