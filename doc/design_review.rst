@@ -288,3 +288,108 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
        repeated code follows the step from code 224 and still moves by about 0.04 deg across its
        window (E11).
      - The repeat row at every corner.
+
+Review of the second circuit
+----------------------------
+
+The second circuit, with the drawn mixers core extracted, was read and rerun by a reviewer who
+had no part in it. The reviewer reproduced the landed figures in a clean-clone CI run, kept the
+core's couplings to VDD in a supply run, built small-signal decks of the front end, loaded the
+CMFB bench with the real mixers, and fed the start-up and phase measurements synthetic inputs.
+A fresh reviewer then tried to break the revised converter plan (cases G1 to G5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The reduction of the extracted core treated VDD as quiet and moved all 206 fF of its
+       couplings onto VSS, so no row under the supply sine saw them. IN_I_N had 25.1 fF to VDD
+       and IN_I_P 0.05 fF, because IN_I_P ran under an array bus with no VDD neighbour.
+     - Serious
+     - The reduction keeps every coupling to VDD. The core's input buses, trunks and gate leads
+       are drawn alike for both inputs of each pair, which now agree within 1.4 fF on every rail
+       (Input wiring of the mixers core, in the design notes).
+     - The extraction test that a coupling to VDD survives, the coupling report of ``python3 -m
+       tauquad.extraction --report-couplings``, and supply_pushing and frontend_supply on the
+       new netlist.
+   * - F2
+     - The start-up figure never counted the time before the first output edge, so an output
+       silent until 150 ns read as settled at once.
+     - Serious
+     - A stretch without edges longer than 1.5 periods after the ramp, the lead-in included,
+       counts as unsettled, and a run that falls silent before its end is refused.
+     - ``tests/test_bench.py`` (silent lead-in reads 130 ns, a known decay, a silent stretch, a
+       silent end), and the startup row.
+   * - F3
+     - The phase tests passed a worst-error pick that ignored the sign and a shortest pulse that
+       looked at high pulses only.
+     - Moderate
+     - Worst picks are tested with unequal values in both orders and both signs, and a 60% duty
+       case has its low pulse shortest.
+     - ``tests/test_phase.py``, and the same rule for every worst pick in ``tests/test_bench.py``.
+   * - F4
+     - The CMFB bench loaded each integrator output with 0.2 pF in place of the mixers and fed
+       IREF without its source impedance.
+     - Moderate
+     - The bench drives the top level's front end with the mixers at a held code, the summing
+       and wire loads, and IREF through 1 Mohm and 1 pF.
+     - cmfb_margin at every corner, and the planted CMFB fault on the same bench.
+   * - F5
+     - The front-end block benches ran on an old copy of the top level that replaced the
+       converter by 600 ohm and 20 fF and kept old summing loads and bias diode.
+     - Serious
+     - The front-end fixture instantiates the top level with its real converter and output load.
+     - frontend_settle and frontend_supply, and the front-end set state settled again.
+   * - F6
+     - The power row counted the analog supply only and left out the decoder's registers.
+     - Moderate
+     - The power bench simulates the decoder's gate netlist, synthesised onto the kit's cells,
+       beside the whole circuit and adds its supply power.
+     - The power row, which prints each share.
+   * - F7
+     - Supply filters hold about 1250 pF of cap_cmim, about 0.84 mm2 against 0.07 mm2 for the
+       drawn core.
+     - Moderate
+     - None yet, since the specification sets no area limit. The README states the area of
+       every block's passives and of the drawn core.
+     - ``make area`` (``python3 -m tauquad.area``), which ``make test`` prints.
+   * - G1
+     - Two resistor-loaded stages cannot bring 5 mV/ps to the inverters at ss_hot from 0.4 to
+       0.6 mV/ps at the summing node.
+     - Serious
+     - Open, for the converter sizing that follows the error model. The plan asks for the
+       chain's share of the error with the decision within 80 ps, not for a slope.
+     - The steps bench's chain share, slope and decision figures at every corner.
+   * - G2
+     - The stages limit too softly for the lag after them to act as a pure delay, so that lag
+       still bends the law.
+     - Serious
+     - Open, for the converter sizing that follows the error model, which takes the converter's
+       response from a transistor simulation.
+     - The steps bench's chain share at every corner.
+   * - G3
+     - The summing node's own error stood outside the chain's budget, so node error and chain
+       share added to 5.0 to 5.3 deg with the other lines.
+     - Serious
+     - Open, for the converter sizing that follows the error model. The budget gives the
+       summing node 1.0 deg and the chain 1.5 deg.
+     - The steps bench's summing-node error and chain share at every corner.
+   * - G4
+     - A coupling that passes 0.8 of the signal into the inverters also passes the supply's
+       common mode, which would move OUT by 1.8 to 2.8 ps.
+     - Serious
+     - Open, for the converter sizing that follows the error model. The inverters' common mode
+       is to be set through a short path and held to 1.25 mV pp of ripple.
+     - supply_pushing at every corner.
+   * - G5
+     - A coupling that passes 0.8 cannot settle the self-bias within 2 ns of a code step.
+     - Moderate
+     - Open, for the converter sizing that follows the error model. The figure becomes duty
+       within 1% of its settled value 4 ns after a 45 deg code step.
+     - The steps bench's duty after each code change, not yet a figure.
