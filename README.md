@@ -104,6 +104,21 @@ The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (S
 | Extracted capacitors | 2744 (5261 fF), reduced to 820, of which 594 couplings (6394 fF, split couplings counted at both ends) |
 | Planted layout fault (one cascode source on the wrong bus) | caught by LVS |
 
+The IP's area is set by its supply filters, not by the drawn core. `make area` reads every
+capacitor and resistor of the cells and the drawn core's GDS. A capacitor counts its cap_cmim
+plate and a resistor its drawn body, without heads, enclosures or spacing, so the real footprint
+is somewhat larger. The specification sets no area limit.
+
+| Block | Capacitors | Capacitor area | Resistors | Resistor area |
+|---|---|---|---|---|
+| top level (decoupling 100 pF, damping 200 pF, summing loads) | 2 | 0.2023 mm2 | 3 | 0.00014 mm2 |
+| bias | 6 | 0.0045 mm2 | 5 | 0.00020 mm2 |
+| divider (rail filter 190 pF) | 1 | 0.1246 mm2 | 5 | 0.00015 mm2 |
+| integrators, both | 16 | 0.0051 mm2 | 10 | 0.00044 mm2 |
+| converter (quiet rail 450 pF, amplifier rail 300 pF) | 17 | 0.5097 mm2 | 16 | 0.00053 mm2 |
+| all passives | 42 | 0.8462 mm2 | 39 | 0.0014 mm2 |
+| drawn mixers core, bounding box 436.8 um by 166.7 um | | 0.0728 mm2 | | |
+
 Each ngspice run is one thread. The stepped bench runs two transients side by side, each from
 the set state at code 0, the sweep four, one for each quadrant from the set state at its first
 code, the start-up bench the start-up beside a 16 ns run from the set state, and the power bench the
