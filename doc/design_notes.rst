@@ -1260,3 +1260,230 @@ summing-node error comes with the extracted core and the new bench, not with the
 of the extracted load and the shorter settle before each part's first code causes it was not
 isolated, and the 45 fF advancing coupling was not sized again for the extracted load.
 
+
+CMFB bench load
+---------------
+
+The cmfb bench loaded each integrator output with 0.2 pF in place of the mixers and fed IREF
+from an ideal source. It now opens the CMFB loop of the I integrator inside the top level's own
+front end. The Q integrator, the mixers core at code 0 through the coupling network, the summing
+loads and the top level's wire loads are its load, and IREF enters through 1 Mohm and 1 pF. The
+divider stays out, because the margin is taken with both switch gates held at the mid level
+(Design review of the plan, R9). The converter stays out but for its bias diode, because it sits
+behind the summing loads and the mixers' cascodes. With the whole converter in, the margin at tt
+moved from 53.019 to 53.021 deg, and with an ideal IREF to 52.963 deg (``cmfb`` probes at tt,
+extracted core). A test compares the deck's load lines with the top level's.
+
+The segments stand at code 0 through 200 ohm. There the I mixer weighs 127 with every slice on its
+positive pair, so the integrator under test drives its heaviest and least balanced load, and the
+set states open on that code. Code 32 gave 53.006 deg at tt against 53.019 deg at code 0
+(``cmfb`` probe at tt, extracted core).
+
+.. list-table:: CMFB phase margin in deg (``cmfb``, code 0)
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - SET = 8 (row cmfb_margin), extracted core
+     - 53.0
+     - 52.5
+     - 60.9
+     - 51.0
+   * - SET = 0, extracted core
+     - 66.5
+     - 65.5
+     - 70.8
+     - 63.2
+   * - SET = 15, extracted core
+     - 56.5
+     - 59.6
+     - 72.1
+     - 54.9
+   * - SET = 8, schematic core
+     - 55.1
+     - 53.6
+     - 62.5
+     - 53.6
+   * - SET = 8, 0.2 pF in place of the mixers (``make test``)
+     - 54.8
+     - 53.4
+     - 62.3
+     - 52.9
+   * - SET = 8, planted fault, extracted core
+     - 30.3
+     - 27.9
+     - 42.2
+     - 27.9
+
+The schematic core lies within 0.4 deg of the 55.4, 53.8, 62.9 and 54.0 deg in the design review
+(Review of the second circuit, F4). The extracted core carries about 170 fF of wiring on each
+input line, which lowers the crossover at SET = 8 from 94 to 84 MHz at tt and costs 1.1 to
+2.6 deg against the schematic. The outputs lie within 8.2 mV of VCM_INT at every corner and SET
+(ss_hot, SET = 15, -8.2 mV). Each run took 20 to 39 s of CPU time on the extracted core and 13 to
+16 s on the schematic core.
+
+The planted fault, both feedforward capacitors tied to VSS, still fails the row at every corner
+(``cmfb`` in a patched copy of the work tree, extracted core, 22 to 39 s a run). ss_hot misses by
+the least, 2.8 deg.
+
+Front-end fixture
+-----------------
+
+The front-end benches ran on an old copy of the top level, with the converter stood in by 600 ohm
+to ground, 20 fF on each input and a 4 um bias diode where the converter has 16 um, no converter
+rail branches, and summing loads of 1.85 um against the top level's 1.96 um.
+``tb/blocks/frontend.inc`` now includes the top level itself and instantiates ``tauquad_analog``
+with the real converter. OUT drives four sg13g2_buf_16 on their own supply and 20 fF, as in the
+whole-circuit fixture. The segments stand at static levels through 200 ohm, code 0 and then code
+32, so no decoder is co-simulated. No part is replaced. signoff finds the converter and the
+buffers in the included top level and fixture, so the deck benches list no cell. The summing
+nodes are now ``xdut.sum_p`` and ``xdut.sum_n``, and the set-state nodes keep their names.
+``frontend_supply``, ``frontend_settle``, ``frontend_startup`` and ``bias_headroom`` use it.
+
+``python3 -m tauquad.state --frontend --jobs 1`` settled the front-end set state again from the
+previous one (``frontend_settle`` at four corners, 212 to 264 s each, 943 s in all). The levels
+moved by at most 0.63 mV, on the triangles at ss_cold, and the clocks and ramps by 0.07 mV. The
+summing node drifted by -0.079, 0.004, 0.014 and -0.220 deg over the 56 ns at tt, ss_cold,
+ss_hot and ff_cold. From the new set state ``frontend_settle`` drifts by -0.011 deg at ss_cold
+and 0.004 deg at ss_hot (245 and 186 s). The converter's nodes start from the operating point.
+
+.. list-table:: Front-end supply pushing on the new fixture (``frontend_supply``, extracted core)
+   :header-rows: 1
+
+   * - Figure (ps pp)
+     - ss_cold
+     - ss_hot
+   * - sum_edge_pp_ps
+     - 4.96
+     - 4.41
+   * - code 0, rising and falling
+     - 4.52, 1.68
+     - 4.41, 3.03
+   * - code 32, rising and falling
+     - 4.96, 1.14
+     - 4.11, 2.20
+   * - divider_edge_pp_ps
+     - 0.25
+     - 0.18
+   * - ramp_edge_pp_ps
+     - 3.80
+     - 4.05
+   * - mixer_input_edge_pp_ps
+     - 5.59
+     - 5.98
+   * - CPU time
+     - 122 s
+     - 115 s
+
+``bias_headroom`` moved only on the converter's line, whose pin fell from 0.525 to 0.410 V at
+ss_cold and from 0.500 to 0.368 V at ss_hot into the real 16 um diode, which raised the converter
+cascode's margin from 0.186 to 0.300 V and from 0.166 to 0.296 V. Every other margin and current
+stayed within 1.3 mV and 0.02 uA (``bias_headroom`` at ss_cold and ss_hot on both fixtures, 27 to
+34 s). ``frontend_startup`` runs on the new fixture and gave a summing-node phase 1.12 deg off its
+190 ns value at 100 ns (tt, 258 s).
+
+To find what raised ``frontend_supply`` from 1.33 ps on the schematic core to 5.26 ps on the
+extracted one, the bench ran at ss_cold on both fixtures with the reduced core, with the core's
+couplings to VDD kept (``python3 -m tauquad.extraction`` with ``VDD`` among the signal nets) and on
+the schematic core. Five probes on the new fixture then split groups of couplings to ground at
+both ends, or removed the supply sine. Each run took 87 to 123 s of CPU time.
+
+.. list-table:: ``frontend_supply`` at ss_cold, figures in ps pp
+   :header-rows: 1
+
+   * - Fixture and mixers core
+     - sum_edge_pp_ps
+     - code 0 rising, falling
+     - code 32 rising, falling
+     - ramp
+     - mixer input
+   * - old, reduced
+     - 5.26
+     - 4.52, 1.67
+     - 5.26, 1.16
+     - 3.82
+     - 5.62
+   * - old, VDD kept
+     - 4.58
+     - 1.50, 2.29
+     - 4.58, 1.59
+     - 2.16
+     - 2.89
+   * - old, schematic
+     - 1.31
+     - 0.91, 0.90
+     - 1.31, 0.83
+     - 0.69
+     - 0.79
+   * - new, reduced
+     - 4.96
+     - 4.52, 1.68
+     - 4.96, 1.14
+     - 3.80
+     - 5.59
+   * - new, VDD kept
+     - 4.40
+     - 1.55, 2.21
+     - 4.40, 1.50
+     - 2.17
+     - 2.91
+   * - new, schematic
+     - 1.35
+     - 0.89, 0.89
+     - 1.35, 0.83
+     - 0.69
+     - 0.79
+   * - new, VDD kept, input lines to array buses, VDD and summing nodes split
+     - 4.46
+     - 2.96, 0.50
+     - 4.46, 0.79
+     - 2.89
+     - 4.07
+   * - new, VDD kept, input lines to slice tails split
+     - 4.79
+     - 1.17, 3.42
+     - 4.79, 2.72
+     - 1.78
+     - 2.62
+   * - new, VDD kept, every coupling of the input lines split
+     - 4.31
+     - 1.32, 1.35
+     - 4.31, 1.72
+     - 1.28
+     - 1.76
+   * - new, VDD kept, every coupling split
+     - 1.82
+     - 1.33, 1.39
+     - 1.49, 1.82
+     - 1.27
+     - 1.76
+   * - new, reduced, no supply sine
+     - 4.70
+     - 0.15, 0.13
+     - 4.70, 1.06
+     - 2.09
+     - 2.87
+
+The old fixture did not make the rise. The new fixture moves the figure by 0.3 ps or less on every
+netlist, and the schematic core still reads 1.31 ps on the old fixture.
+
+The reduction made part of it. In the code-0 window the rising edges move 4.5 ps on the reduced
+core and 1.5 ps with the couplings to VDD kept, on either fixture, where the falling edges then
+move 2.2 to 2.3 ps. IN_I_N couples 25.1 fF to VDD and IN_I_P 0.05 fF, while IN_I_P couples 26.4 fF
+to ARRAY_N and IN_I_N 9.5 fF. ARRAY_N sits one cascode Vgs under VDD and carries the sine too, so
+with both kept the two imbalances partly cancel. With every coupling of the input lines split, the
+code-0 window reads 1.35 ps against 0.9 ps on the schematic.
+
+The figure itself comes from the code-32 window, and there it is not supply pushing. Without any
+supply sine the reduced core still reads 4.70 ps there and 0.15 ps at code 0. The first rising edge
+of the window, 1 ns after the code change, comes 3.9 ps late, and the I triangle's rising and
+falling crossings then move apart by about 0.27 ps a period each, so its differential level is
+still settling. The schematic core shows neither, with the sine its I triangle drifts by 0.01 ps a
+period and its first edge lies within 0.9 ps of the fit. Splitting the input lines' couplings removes the triangles' drift but leaves 4.31 ps at the summing node, and
+only splitting every coupling of the core brings the window to 1.49 ps. The core's inner couplings
+therefore carry a code-change transient that outlasts the 1 ns before the window. Until the bench
+separates it from the sine, ``frontend_supply`` on the extracted core does not measure supply
+pushing alone.

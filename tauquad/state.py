@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -17,7 +18,8 @@ CODES = {0: CORNERS, 32: CORNERS, 64: ["tt"], 128: ["tt"], 192: ["tt"]}
 
 
 # Front-end nodes, which the block benches of the front end start from. Their levels come from the
-# front end alone (frontend_settle bench), whose summing loads stand in for the converter.
+# top level with static segments (frontend_settle bench). The converter's nodes start from the
+# operating point, because they barely load the summing node.
 FRONTEND = ROOT / "tb" / "blocks" / "frontend_state.inc"
 FRONTEND_NODES = {
     "clock_i_p": "xdut.clock_i_p", "clock_i_n": "xdut.clock_i_n",
@@ -55,15 +57,18 @@ def settle(job):
 
 
 def settle_frontend(corner):
-    """Run the front end alone at code 0 at one corner and return its levels, clocks and ramps against VDD."""
+    """Run the front-end fixture at code 0 at one corner and return its levels, clocks and ramps against VDD."""
     folder = ROOT / "build" / "work" / "state" / f"frontend_{corner}"
     say(f"settling the front end at {corner}")
+    start = time.monotonic()
     done = subprocess.run(["signoff", "sim", "signoff/tauquad.toml", "frontend_settle", "--corner", corner,
                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
     log = folder / "spec" / "frontend_settle" / corner / "run.log"
     if done.returncode or not log.exists():
         raise RuntimeError(f"frontend_settle failed at {corner}: {done.stdout[-400:]} {done.stderr[-400:]}")
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
+    say(f"{corner}: front end settled in {time.monotonic() - start:.0f} s, "
+        f"summing node drift {figures.get('sum_drift_deg', 'not measured')} deg")
     missing = [name for name in FRONTEND_NODES if f"{name}_v" not in figures]
     if missing:
         raise RuntimeError(f"frontend_settle at {corner} gave no level for {', '.join(missing)}")
@@ -93,7 +98,7 @@ def header(title, source):
 def write_frontend(levels):
     """Write the front-end set state, with clocks and ramps against VDD."""
     lines = header("Tauquad front-end set state", "the frontend_settle bench at each corner")
-    lines.append("* Levels at a whole number of periods, 80 ns after the whole circuit's set state, code 0")
+    lines.append("* Levels at a whole number of periods, 80 ns after the previous front-end set state, code 0")
     for name, node in FRONTEND_NODES.items():
         text = expression({corner: levels[corner][name] for corner in CORNERS})
         if not name.startswith("triangle"):

@@ -36,7 +36,7 @@ save @n.xdut.xintegrator_i.xcore.xmcmfb_cascode.nsg13_lv_nmos[vds] @n.xdut.xinte
 save @n.xdut.xintegrator_i.xcore.xmload_p.nsg13_lv_pmos[vds] @n.xdut.xintegrator_i.xcore.xmload_p.nsg13_lv_pmos[vdss]
 save @n.xdut.xintegrator_i.xcore.xmload_n.nsg13_lv_pmos[vds] @n.xdut.xintegrator_i.xcore.xmload_n.nsg13_lv_pmos[vdss]
 save @n.xdut.xbias.xmintegrator_i.nsg13_lv_pmos[ids] @n.xdut.xbias.xmdivider.nsg13_lv_pmos[ids]
-save @n.xdut.xbias.xmconverter.nsg13_lv_pmos[ids] v(xdut.ib_integrator_i) v(xdut.ib_divider) v(ib_converter)
+save @n.xdut.xbias.xmconverter.nsg13_lv_pmos[ids] v(xdut.ib_integrator_i) v(xdut.ib_divider) v(xdut.ib_converter)
 save @n.xdut.xintegrator_i.xcore.xmswitch_p.nsg13_lv_nmos[ids] @n.xdut.xintegrator_i.xcore.xmswitch_n.nsg13_lv_nmos[ids]
 echo "bias_headroom: transient from the set state, 8 ns"
 tran 2p 8n 0 5p
@@ -100,7 +100,7 @@ meas tran divider_ib_ua avg divider_current from=6n to=8n
 meas tran converter_ib_ua avg converter_current from=6n to=8n
 meas tran integrator_pin_v avg v(xdut.ib_integrator_i) from=6n to=8n
 meas tran divider_pin_v avg v(xdut.ib_divider) from=6n to=8n
-meas tran converter_pin_v avg v(ib_converter) from=6n to=8n
+meas tran converter_pin_v avg v(xdut.ib_converter) from=6n to=8n
 echo "bias_headroom: done"
 .endc
 .end

@@ -1,19 +1,13 @@
 * Tauquad front-end fixture
 
-* Package and decoupling as at the top level
+* The whole top level with its real converter, driven and loaded as in the whole-circuit fixture.
+* The segments stand at static levels through 200 ohm in place of the decoder, so the front-end
+* benches need no co-simulation.
+.include $ROOT/cells/tauquad_analog.spice
+
+* Supply network, fed by the deck's own vsupply on vdd_pad
 rpackage vdd_pad vdd_package 0.2
 lpackage vdd_package vdd 1n
-xdecoupling vdd 0 cap_cmim w=260u l=260u
-xdamping_capacitor vdd damping cap_cmim w=367u l=367u
-xdamping_resistor damping 0 0 rsil w=20u l=6.5u
-
-* Converter stand-in
-* Draw the converter's 2 mA from the die supply, so the package network carries the same ripple.
-rconverter_supply vdd 0 600
-xconverter_decoupling vdd 0 cap_cmim w=40u l=40u $ converter's local 2.4 pF
-cconverter_input_p sum_p 0 20f $ first-stage gate, neutralized
-cconverter_input_n sum_n 0 20f
-xconverter_bias ib_converter ib_converter 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u $ converter bias diode
 
 * Clock, 2 GHz, 0.4 V swing around 0.75 V, 40 ps edges, from 50 ohm
 vclock_p clock_source_p 0 pulse(0.55 0.95 100p 50p 50p 200p 500p)
@@ -75,44 +69,20 @@ rseg_q15 0 seg_q15 200
 rseg_q16 0 seg_q16 200
 rseg_q17 0 seg_q17 200
 
-* Front end, named as at the top level so that the set state reaches it
-.subckt tauquad_frontend CLK2G_P CLK2G_N IREF SET0 SET1 SET2 SET3
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_i4 seg_i5 seg_i6 seg_i7 seg_i8 seg_i9 seg_i10 seg_i11 seg_i12 seg_i13 seg_i14 seg_i15 seg_i16 seg_i17
-+ seg_q0 seg_q1 seg_q2 seg_q3 seg_q4 seg_q5 seg_q6 seg_q7 seg_q8 seg_q9 seg_q10 seg_q11 seg_q12 seg_q13 seg_q14 seg_q15 seg_q16 seg_q17
-+ sum_p sum_n ib_converter VDD VSS
-
-* Blocks
-xbias IREF ib_divider ib_integrator_i ib_integrator_q ib_converter vbu vcm_int vcm_ref VDD VSS tauquad_bias
-xdivider CLK2G_P CLK2G_N clock_i_p clock_i_n clock_q_p clock_q_n ib_divider VDD VSS tauquad_divider
-xintegrator_i clock_i_p clock_i_n SET0 SET1 SET2 SET3 vcm_int vcm_ref ib_integrator_i triangle_i_p triangle_i_n
-+ VDD VSS tauquad_integrator
-xintegrator_q clock_q_p clock_q_n SET0 SET1 SET2 SET3 vcm_int vcm_ref ib_integrator_q triangle_q_p triangle_q_n
-+ VDD VSS tauquad_integrator
-xmixers triangle_i_p triangle_i_n triangle_q_p triangle_q_n
-+ seg_i0 seg_i1 seg_i2 seg_i3 seg_i4 seg_i5 seg_i6 seg_i7 seg_i8 seg_i9 seg_i10 seg_i11 seg_i12 seg_i13 seg_i14 seg_i15 seg_i16 seg_i17
-+ seg_q0 seg_q1 seg_q2 seg_q3 seg_q4 seg_q5 seg_q6 seg_q7 seg_q8 seg_q9 seg_q10 seg_q11 seg_q12 seg_q13 seg_q14 seg_q15 seg_q16 seg_q17
-+ vbu sum_p sum_n VDD VSS tauquad_mixers
-
-* Summing loads
-xload_p VDD sum_p VSS rppd w=2u l=1.85u
-xload_n VDD sum_n VSS rppd w=2u l=1.85u
-
-* Wiring between blocks
-cwire_triangle_i_p triangle_i_p VSS 10f
-cwire_triangle_i_n triangle_i_n VSS 10f
-cwire_triangle_q_p triangle_q_p VSS 10f
-cwire_triangle_q_n triangle_q_n VSS 10f
-cwire_clock_i_p clock_i_p VSS 10f
-cwire_clock_i_n clock_i_n VSS 10f
-cwire_clock_q_p clock_q_p VSS 10f
-cwire_clock_q_n clock_q_n VSS 10f
-cwire_sum_p sum_p VSS 5f
-cwire_sum_n sum_n VSS 5f
-.ends tauquad_frontend
-
-* Front end under test
+* Interpolator
 xdut clk2g_p clk2g_n iref set0 set1 set2 set3
 + seg_i0 seg_i1 seg_i2 seg_i3 seg_i4 seg_i5 seg_i6 seg_i7 seg_i8 seg_i9 seg_i10 seg_i11 seg_i12 seg_i13 seg_i14 seg_i15 seg_i16 seg_i17
 + seg_q0 seg_q1 seg_q2 seg_q3 seg_q4 seg_q5 seg_q6 seg_q7 seg_q8 seg_q9 seg_q10 seg_q11 seg_q12 seg_q13 seg_q14 seg_q15 seg_q16 seg_q17
-+ sum_p sum_n ib_converter vdd 0 tauquad_frontend
++ out vdd 0 tauquad_analog
 
+* Load, four clock buffers on their own supply and 20 fF of wire
+vload vdd_load 0 {vdd}
+xload0 load_out0 out vdd_load 0 sg13g2_buf_16
+xload1 load_out1 out vdd_load 0 sg13g2_buf_16
+xload2 load_out2 out vdd_load 0 sg13g2_buf_16
+xload3 load_out3 out vdd_load 0 sg13g2_buf_16
+cwire_out out 0 20f
+cload_out0 load_out0 0 5f
+cload_out1 load_out1 0 5f
+cload_out2 load_out2 0 5f
+cload_out3 load_out3 0 5f

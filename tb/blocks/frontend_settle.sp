@@ -16,12 +16,12 @@ set num_threads=1
 echo "frontend_settle: transient at code 0, 80 ns from the set state"
 save v(xdut.clock_i_p) v(xdut.clock_i_n) v(xdut.clock_q_p) v(xdut.clock_q_n)
 save v(xdut.xintegrator_i.xcore.ramp_p) v(xdut.xintegrator_i.xcore.ramp_n) v(xdut.xintegrator_q.xcore.ramp_p) v(xdut.xintegrator_q.xcore.ramp_n)
-save v(xdut.triangle_i_p) v(xdut.triangle_i_n) v(xdut.triangle_q_p) v(xdut.triangle_q_n) v(sum_p) v(sum_n) v(vdd)
+save v(xdut.triangle_i_p) v(xdut.triangle_i_n) v(xdut.triangle_q_p) v(xdut.triangle_q_n) v(xdut.sum_p) v(xdut.sum_n) v(vdd)
 tran 2p 80n 0 5p
 echo "frontend_settle: levels at 80 ns, one whole number of periods after the set state"
 
 * Take each set-state node at the end
-let sum = v(sum_p) - v(sum_n)
+let sum = v(xdut.sum_p) - v(xdut.sum_n)
 let missing = -1e30
 let supply_end = missing
 let clock_i_p_end = missing

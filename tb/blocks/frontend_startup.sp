@@ -14,7 +14,7 @@ vsupply vdd_pad 0 pwl(0 0 20n {vdd})
 .control
 set num_threads=1
 save v(xdut.vbu) v(xdut.vcm_ref) v(xdut.vcm_int) v(xdut.ib_integrator_i) v(xdut.ib_integrator_q)
-save v(xdut.xintegrator_i.load_gate) v(xdut.triangle_i_p) v(sum_p) v(sum_n)
+save v(xdut.xintegrator_i.load_gate) v(xdut.triangle_i_p) v(xdut.sum_p) v(xdut.sum_n)
 echo "frontend_startup: 20 ns ramp and 180 ns from zero, code 0"
 tran 2p 200n 0 20p uic
 
@@ -35,7 +35,7 @@ foreach line vbu vcm_ref vcm_int ib_integrator_i ib_integrator_q
 end
 
 * Time the summing node's rising crossings at 100 ns and 190 ns
-let sum = v(sum_p) - v(sum_n)
+let sum = v(xdut.sum_p) - v(xdut.sum_n)
 let early_crossing = missing
 let late_crossing = missing
 meas tran early_crossing when sum=0 rise=1 from=100n

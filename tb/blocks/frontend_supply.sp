@@ -22,7 +22,7 @@ set wr_vecnames
 echo "frontend_supply: transient, 20 ns settle, codes 0 and 32 for 24 ns each"
 save v(vdd) v(xdut.clock_i_p) v(xdut.clock_i_n) v(xdut.clock_q_p) v(xdut.clock_q_n)
 save v(xdut.xintegrator_i.xcore.ramp_p) v(xdut.xintegrator_i.xcore.ramp_n) v(xdut.xintegrator_q.xcore.ramp_p) v(xdut.xintegrator_q.xcore.ramp_n)
-save v(xdut.triangle_i_p) v(xdut.triangle_i_n) v(xdut.triangle_q_p) v(xdut.triangle_q_n) v(sum_p) v(sum_n)
+save v(xdut.triangle_i_p) v(xdut.triangle_i_n) v(xdut.triangle_q_p) v(xdut.triangle_q_n) v(xdut.sum_p) v(xdut.sum_n)
 save v(xdut.vcm_int) v(xdut.vcm_ref) v(xdut.xbias.pgate) v(xdut.vbu) v(xdut.xintegrator_i.load_gate)
 tran 2p 68n 0 10p
 let divider_i = v(xdut.clock_i_p) - v(xdut.clock_i_n)
@@ -31,7 +31,7 @@ let ramp_i = v(xdut.xintegrator_i.xcore.ramp_p) - v(xdut.xintegrator_i.xcore.ram
 let ramp_q = v(xdut.xintegrator_q.xcore.ramp_p) - v(xdut.xintegrator_q.xcore.ramp_n)
 let mixer_i = v(xdut.triangle_i_p) - v(xdut.triangle_i_n)
 let mixer_q = v(xdut.triangle_q_p) - v(xdut.triangle_q_n)
-let sum = v(sum_p) - v(sum_n)
+let sum = v(xdut.sum_p) - v(xdut.sum_n)
 let supply = v(vdd)
 let level_int = v(xdut.vcm_int)
 let level_ref = v(xdut.vcm_ref)

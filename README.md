@@ -79,7 +79,12 @@ The stepped bench also prints the converter figures of the plan, from the same r
 
 The stretch rows linearity_stretch and jitter have no bench yet. Block figures at the design
 corners are printed as stretch rows of the same run, and gate nothing. Each block bench simulates
-the extracted mixers core and the other blocks it needs as schematics.
+the extracted mixers core and the other blocks it needs as schematics. The front-end benches
+(frontend_supply, frontend_settle, frontend_startup, bias_headroom) simulate the top level itself
+with its real converter and the whole-circuit output load, and hold the segments at static levels
+through 200 ohm in place of the decoder, so no part is replaced. The cmfb bench opens one
+integrator's CMFB loop inside the top level's front end, the other integrator, the mixers core at
+code 0 and the summing and wire loads, and feeds IREF through 1 Mohm and 1 pF.
 
 | Block figure (stretch row) | Plan | ss_cold | ss_hot |
 |---|---|---|---|
@@ -90,8 +95,12 @@ the extracted mixers core and the other blocks it needs as schematics.
 | summing_node.summing_lag_30mhz_ps, extracted core | | 89.6 | 100.1 |
 
 The front-end supply figure rose from 1.33 and 1.31 ps on the schematic core to 5.26 and 4.46 ps
-on the extracted core, with the front-end set state from either source. The cause was not
-isolated. The whole circuit's supply_pushing on the same extracted core is met at every corner.
+on the extracted core. On the top-level fixture it reads 4.96 and 4.41 ps on the extracted core
+and 1.35 ps on the schematic core at ss_cold (`signoff sim`). Neither the old fixture nor the
+reduction's couplings to VDD made most of the rise. The figure comes from the window after the
+code change, which reads 4.70 ps at ss_cold with no supply sine at all, so there it measures a
+code-change transient of the extracted core (design notes, Front-end fixture). The whole
+circuit's supply_pushing on the same extracted core is met at every corner.
 
 The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (SIGNOFF PASS):
 
