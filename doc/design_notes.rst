@@ -1694,8 +1694,17 @@ supply sine the reduced core still reads 4.70 ps there and 0.15 ps at code 0. Th
 of the window, 1 ns after the code change, comes 3.9 ps late, and the I triangle's rising and
 falling crossings then move apart by about 0.27 ps a period each, so its differential level is
 still settling. The schematic core shows neither, with the sine its I triangle drifts by 0.01 ps a
-period and its first edge lies within 0.9 ps of the fit. Splitting the input lines' couplings removes the triangles' drift but leaves 4.31 ps at the summing node, and
-only splitting every coupling of the core brings the window to 1.49 ps. The core's inner couplings
-therefore carry a code-change transient that outlasts the 1 ns before the window. Until the bench
-separates it from the sine, ``frontend_supply`` on the extracted core does not measure supply
-pushing alone.
+period and its first edge lies within 0.9 ps of the fit. Splitting the input lines' couplings
+removes the triangles' drift but leaves 4.31 ps at the summing node, and only splitting every
+coupling of the core brings the window to 1.49 ps. The core's inner couplings therefore carry a
+code-change transient that outlasts the 1 ns before the window.
+
+The bench now opens the code-32 window 7.3 ns after the code change and runs to 75 ns, as the
+whole circuit's supply bench opens its windows. With that window, the inputs wired alike (Input
+wiring of the mixers core) and the couplings to VDD kept by the reduction, ``frontend_supply``
+reads 1.48 ps at ss_cold, within the 1.5 ps budget. Code 0 gives 1.48 and 1.31 ps and code 32
+1.12 and 1.13 ps for the rising and falling crossings, and the ramps move 0.64 ps and the mixer
+inputs 0.70 ps (``signoff sim signoff/tauquad.toml frontend_supply --corner ss_cold``, extracted
+core, 100 s). The rise from 1.33 to 5.26 ps therefore came from the unequal couplings of the
+input lines to VDD and the array buses, which the reduction then also moved onto VSS, and from a
+window that opened inside the code-change transient. The old fixture moved it by 0.3 ps or less.

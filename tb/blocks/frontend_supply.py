@@ -17,8 +17,11 @@ STAGES = [("divider", ["divider_i", "divider_q"]),
           ("sum", ["sum"])]
 LEVELS = ["supply", "level_int", "level_ref", "pmos_gate", "unit_gate", "load_gate"]
 
-# Code windows, after the 20 ns settle and 1 ns after the code change
-WINDOWS = [(0, 21e-9, 44e-9), (32, 45e-9, 68e-9)]
+# Code windows, after the 20 ns settle and 7.3 ns after the code change
+# Open the code-32 window as late after its code as the whole circuit's supply bench does, because
+# on the extracted core a code change kicks the triangles' level through the core's couplings, and
+# 1 ns after the change that transient, not the supply sine, made the figure.
+WINDOWS = [(0, 21e-9, 44e-9), (32, 51.3e-9, 74.3e-9)]
 
 
 def say(text):
