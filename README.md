@@ -174,6 +174,8 @@ prints.
 | `python3 -m tauquad.state` | Settles the whole circuit at codes 0 and 32 at each corner and at codes 64, 128 and 192 at tt (`settle` bench), writes every node's level into `tb/initial_state*.inc`, then settles the front end alone for its block benches |
 | `make block BENCH=converter_chain CORNER=ss_hot` | Runs one block bench at one corner through `signoff sim` |
 | `make crossed` | Runs each block's shortest bench at the four crossed corners of `tb/crossed/crossed.toml` |
+| `make area` | Prints the area of every block's capacitors and resistors and the drawn core's bounding box |
+| `python3 -m tauquad.extraction --report-couplings IN_I_P,IN_I_N build/extracted/tauquad_mixers.spice` | Prints each named net's capacitance to every rail and signal net in Magic's netlist |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make test` with one job for
 each core.
@@ -186,7 +188,7 @@ each core.
 | layout/ | The Magic script that draws the mixers core, and its picture script |
 | rtl/ | The decoder |
 | tb/ | Whole-circuit decks and their fixture, the decoder testbench, block benches in tb/blocks/, the crossed corners in tb/crossed/ |
-| tauquad/ | Phase measurement, bench drivers, the law calculation, the extraction reduction, the set-state generator and the code-source generator |
+| tauquad/ | Phase measurement, bench drivers, the law calculation, the extraction reduction and its coupling report, the set-state generator, the code-source generator, the decoder's gate netlist for ngspice, and the area report |
 | signoff/ | The configurations, the locked limits copy and the open items |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | Design review, design notes, the layout picture |
