@@ -6,10 +6,11 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
+from tauquad.extraction import ExtractionError, number
+
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "tauquad_analog"
 PASSIVES = {"cap_cmim": "capacitor", "rppd": "resistor", "rsil": "resistor", "rhigh": "resistor"}
-SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9}
 
 
 class AreaError(ValueError):
@@ -18,10 +19,13 @@ class AreaError(ValueError):
 
 def length(text):
     """A length in metres from a SPICE number with an optional scale letter."""
-    match = re.fullmatch(r"([0-9.]+(?:[eE][-+]?[0-9]+)?)([mun]?)", text)
-    if not match:
+    try:
+        value = number(text)
+    except ExtractionError as error:
+        raise AreaError(f"{text!r} is not a plain length") from error
+    if value <= 0:
         raise AreaError(f"{text!r} is not a plain length")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    return value
 
 
 def subcircuits(texts):
