@@ -1708,3 +1708,53 @@ inputs 0.70 ps (``signoff sim signoff/tauquad.toml frontend_supply --corner ss_c
 core, 100 s). The rise from 1.33 to 5.26 ps therefore came from the unequal couplings of the
 input lines to VDD and the array buses, which the reduction then also moved onto VSS, and from a
 window that opened inside the code-change transient. The old fixture moved it by 0.3 ps or less.
+
+Whole circuit on the rewired core
+---------------------------------
+
+The clean-clone CI run of 19b7d84 ran every row on the rewired core, with the couplings to VDD
+kept by the reduction, the start-up figure counting a silent lead-in, the CMFB bench on its real
+load, the front-end benches on the top level and the decoder in the power row. The table sets its
+figures beside the previous clean-clone run, whose core had the first input wiring and whose
+reduction moved the couplings to VDD onto VSS. Both are the whole circuit with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Previous run (tt, ss_cold, ss_hot, ff_cold)
+     - This run
+   * - supply_pushing (ps)
+     - 2.27, 4.05, 4.12, 1.89
+     - 2.30, 4.00, 3.63, 2.01
+   * - function_corners (deg)
+     - 3.57, 4.05, 7.46, 4.27
+     - 2.47, 4.29, 6.03, 3.24
+   * - summing node's own error (deg)
+     - 1.24, 1.55, 1.22, 1.21
+     - 0.39, 0.71, 0.68, 0.38
+   * - chain's share (deg)
+     - 2.33, 3.76, 6.24, 3.07
+     - 2.29, 4.04, 5.50, 2.87
+   * - function_typical at tt (deg)
+     - 3.29
+     - 2.52
+   * - startup (ns)
+     - 62.2, 74.4, 143.4, 48.6
+     - 61.2, 72.9, 145.9, 40.6
+   * - repeat (deg)
+     - 0.050, 0.120, 0.040, 0.057
+     - 0.048, 0.122, 0.046, 0.053
+   * - cmfb_margin (deg)
+     - 54.8, 53.4, 62.3, 52.9
+     - 52.9, 52.3, 60.5, 50.8
+   * - summing lag at 30 MHz, ss_cold and ss_hot (ps)
+     - 89.6, 100.1
+     - 87.5, 97.5
+
+The summing node's own error fell by about half at every corner. The inputs now see the same
+couplings to the slice tails, the segment drivers and the array buses, so a code no longer loads
+one side of a pair more than the other. function_corners is met at ff_cold for the first time and
+still misses at ss_cold and ss_hot, where the chain's share holds most of the error. The CMFB
+margin fell by 1.1 to 2.1 deg with the real load, mostly through the core's 177 fF on each input
+line. Supply pushing moved by 0.5 ps or less except at ss_hot, where it fell by 0.49 ps.

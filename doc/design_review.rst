@@ -232,9 +232,9 @@ below are open unless their row says otherwise, and each stands in ``signoff/pen
      - Power at code 32 reads 7.85 mW, and the decoder's 36 registers at 250 MHz draw about
        0.32 mW more that the co-simulated decoder does not show.
      - Moderate
-     - Open. Count the decoder's switching power in the power figure and recover at least
-       0.5 mW.
-     - The power row, which does not yet count the decoder.
+     - Closed in part. The power bench simulates the decoder as the kit's standard cells and
+       counts it, 0.175 mW of 7.73 mW at code 32. The 0.5 mW to recover is still open.
+     - The power row, which prints both shares.
    * - E7
      - The converter's three couplings and quiet rail settle with 10 to 12 ns, and the set state
        does not hold them, so the slow corners still drift at the repeated code.
@@ -317,7 +317,8 @@ A fresh reviewer then tried to break the revised converter plan (cases G1 to G5)
        (Input wiring of the mixers core, in the design notes).
      - The extraction test that a coupling to VDD survives, the coupling report of ``python3 -m
        tauquad.extraction --report-couplings``, and supply_pushing and frontend_supply on the
-       new netlist.
+       new netlist (2.30, 4.00, 3.63 and 2.01 ps at tt, ss_cold, ss_hot and ff_cold, and 1.48
+       and 0.78 ps at ss_cold and ss_hot, clean-clone CI run).
    * - F2
      - The start-up figure never counted the time before the first output edge, so an output
        silent until 150 ns read as settled at once.
@@ -325,7 +326,7 @@ A fresh reviewer then tried to break the revised converter plan (cases G1 to G5)
      - A stretch without edges longer than 1.5 periods after the ramp, the lead-in included,
        counts as unsettled, and a run that falls silent before its end is refused.
      - ``tests/test_bench.py`` (silent lead-in reads 130 ns, a known decay, a silent stretch, a
-       silent end), and the startup row.
+       silent end), and the startup row (61.2, 72.9, 145.9 and 40.6 ns).
    * - F3
      - The phase tests passed a worst-error pick that ignored the sign and a shortest pulse that
        looked at high pulses only.
@@ -339,7 +340,8 @@ A fresh reviewer then tried to break the revised converter plan (cases G1 to G5)
      - Moderate
      - The bench drives the top level's front end with the mixers at a held code, the summing
        and wire loads, and IREF through 1 Mohm and 1 pF.
-     - cmfb_margin at every corner, and the planted CMFB fault on the same bench.
+     - cmfb_margin at every corner (52.9, 52.3, 60.5 and 50.8 deg), and the planted CMFB fault
+       on the same bench, which reads 28.0 to 42.0 deg (clean-clone CI run).
    * - F5
      - The front-end block benches ran on an old copy of the top level that replaced the
        converter by 600 ohm and 20 fF and kept old summing loads and bias diode.

@@ -41,41 +41,42 @@ its slice to the positive input pair.
 
 ## Results
 
-Figures come from `make test` with 8 jobs, which runs `signoff run signoff/tauquad.toml -j 8` on
-the whole circuit with the drawn mixers core extracted and reduced (`make extracted`), and the
-blocks around it as schematics. The table gives the run of `CI=true make test JOBS=8` in the work
-tree, and the clean-clone run of `.ci/run` gave the same figures, except supply_pushing, whose
-bench became one transient between the two runs. The supply row shows the clean-clone figures.
-Rows marked unmet stand in `signoff/pending` with their reasons, best figures and attempts. Both
-runs ended in SIGNOFF OPEN.
+Figures come from the clean-clone run of `.ci/run` on commit 19b7d84 with 8 jobs, which runs
+`signoff run signoff/tauquad.toml -j 8` on the whole circuit with the drawn mixers core extracted
+and reduced (`make extracted`), and the blocks around it as schematics. signoff labels these rows
+"schematic" because the blocks around the core are not drawn. Rows marked unmet stand in
+`signoff/pending` with their reasons, best figures and attempts. The run ended in SIGNOFF OPEN.
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
-| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 3.29 | | | | met |
-| monotonic | steps.min_step_deg | at least 0 deg | 1.01 | 0.78 | 0.59 | 1.10 | met |
-| function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 3.57 | 4.05 | 7.46 | 4.27 | unmet at ss_cold, ss_hot and ff_cold |
-| duty_low | steps.duty_min_pct | at least 47% | 50.96 | 51.23 | 51.12 | 50.50 | met |
-| duty_high | steps.duty_max_pct | at most 53% | 51.28 | 51.49 | 51.40 | 50.83 | met |
-| duty_mismatch | duty.deviation_max_pct, 8 seeds | at most 3% | 1.30 | | | | met |
-| supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.27 | 4.05 | 4.12 | 1.89 | met |
-| power | power.power_mw, code 32, analog blocks and decoder | at most 8 mW | 7.73 | | | | met, analog blocks 7.56 mW (97.7%) and decoder 0.175 mW (2.3%), from `signoff sim` of power at tt, extracted core |
-| cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 54.8 | 53.4 | 62.3 | 52.9 | met |
-| startup | startup.settle_ns | at most 200 ns | 62.2 | 74.4 | 143.4 | 48.6 | met |
+| function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 2.52 | | | | met |
+| monotonic | steps.min_step_deg | at least 0 deg | 1.01 | 0.78 | 0.60 | 1.09 | met |
+| function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 2.47 | 4.29 | 6.03 | 3.24 | unmet at ss_cold and ss_hot |
+| duty_low | steps.duty_min_pct | at least 47% | 51.16 | 51.44 | 51.29 | 50.65 | met |
+| duty_high | steps.duty_max_pct | at most 53% | 51.31 | 51.51 | 51.41 | 50.90 | met |
+| duty_mismatch | duty.deviation_max_pct, 8 seeds | at most 3% | 1.32 | | | | met |
+| supply_pushing | supply.edge_pp_ps | at most 5 ps | 2.30 | 4.00 | 3.63 | 2.01 | met |
+| power | power.power_mw, code 32 | at most 8 mW | 7.73 | | | | met |
+| cmfb_margin | cmfb.phase_margin_deg, SET = 8 | at least 45 deg | 52.9 | 52.3 | 60.5 | 50.8 | met |
+| startup | startup.settle_ns | at most 200 ns | 61.2 | 72.9 | 145.9 | 40.6 | met |
 | decoder_bench | decoder.failures | 0 | 0 | | | | met |
 | decoder_reset | decoder.unknown_after_reset | 0 | 0 | | | | met |
-| segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.37 | 1.43 | 1.48 | 1.32 | met |
-| repeat | steps.repeat_gap_deg (project row) | at most 0.1 deg | 0.050 | 0.120 | 0.040 | 0.057 | unmet at ss_cold |
+| segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.41 | 1.46 | 1.51 | 1.36 | met |
+| repeat | steps.repeat_gap_deg (project row) | at most 0.1 deg | 0.048 | 0.122 | 0.046 | 0.053 | unmet at ss_cold |
 | linearity, agreement | error model | 4 and 1.5 deg | | | | | not built |
 | flow_slack_slow, flow_slack_fast, flow_violations | decoder flow | 0 | | | | | not built |
+
+The power row counts the analog blocks and the decoder. The analog supply draws 7.559 mW (97.7%)
+and the decoder, simulated as the kit's standard cells beside the whole circuit, 0.175 mW (2.3%).
 
 The stepped bench also prints the converter figures of the plan, from the same run.
 
 | Figure of the stepped bench | Plan | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| chain_error_max_deg, OUT less the summing node | at most 2 deg | 2.33 | 3.76 | 6.24 | 3.07 |
-| sum_error_max_deg, the summing node's own error | | 1.24 | 1.55 | 1.22 | 1.21 |
-| inverter_slope_mv_per_ps | at least 5 | 0.65 | 1.65 | 0.65 | 0.40 |
-| inverter_delay_ps | at most 50 | 134 | 161 | 171 | 118 |
+| chain_error_max_deg, OUT less the summing node | at most 1.5 deg | 2.29 | 4.04 | 5.50 | 2.87 |
+| sum_error_max_deg, the summing node's own error | at most 1.0 deg | 0.39 | 0.71 | 0.68 | 0.38 |
+| inverter_slope_mv_per_ps | printed | 0.68 | 1.65 | 0.68 | 0.43 |
+| inverter_delay_ps | at most 80 | 134 | 160 | 171 | 118 |
 
 The stretch rows linearity_stretch and jitter have no bench yet. Block figures at the design
 corners are printed as stretch rows of the same run, and gate nothing. Each block bench simulates
@@ -84,23 +85,26 @@ the extracted mixers core and the other blocks it needs as schematics. The front
 with its real converter and the whole-circuit output load, and hold the segments at static levels
 through 200 ohm in place of the decoder, so no part is replaced. The cmfb bench opens one
 integrator's CMFB loop inside the top level's front end, the other integrator, the mixers core at
-code 0 and the summing and wire loads, and feeds IREF through 1 Mohm and 1 pF.
+code 0 and the summing and wire loads, and feeds IREF through 1 Mohm and 1 pF. It leaves out the
+divider, because both switch gates are held at the divider's mid level, and the converter but for
+its bias diode.
 
 | Block figure (stretch row) | Plan | ss_cold | ss_hot |
 |---|---|---|---|
-| frontend_supply.sum_edge_pp_ps, summing node under the supply sine, extracted core | at most 1.5 ps | 5.26 | 4.46 |
-| converter_supply.edge_pp_ps, converter behind ideal triangles, extracted core | at most 2.5 ps | 2.37 | 2.23 |
-| converter_chain.lag_spread_deg, codes 16 to 48, extracted core | at most 2 deg | 3.07 | 3.36 |
+| frontend_supply.sum_edge_pp_ps, summing node under the supply sine, extracted core | at most 1.5 ps | 1.48 | 0.78 |
+| converter_supply.edge_pp_ps, converter behind ideal triangles, extracted core | at most 2.5 ps | 2.25 | 2.08 |
+| converter_chain.lag_spread_deg, codes 16 to 48, extracted core | at most 2 deg | 3.26 | 3.59 |
 | mixers_operating_point.source_margin_v, extracted core | at least 0.05 V | 0.092 | 0.049 |
-| summing_node.summing_lag_30mhz_ps, extracted core | | 89.6 | 100.1 |
+| summing_node.summing_lag_30mhz_ps, extracted core | | 87.5 | 97.5 |
 
-The front-end supply figure rose from 1.33 and 1.31 ps on the schematic core to 5.26 and 4.46 ps
-on the extracted core. On the top-level fixture it reads 4.96 and 4.41 ps on the extracted core
-and 1.35 ps on the schematic core at ss_cold (`signoff sim`). Neither the old fixture nor the
-reduction's couplings to VDD made most of the rise. The figure comes from the window after the
-code change, which reads 4.70 ps at ss_cold with no supply sine at all, so there it measures a
-code-change transient of the extracted core (design notes, Front-end fixture). The whole
-circuit's supply_pushing on the same extracted core is met at every corner.
+The front-end supply figure had risen from 1.33 and 1.31 ps on the schematic core to 5.26 and
+4.46 ps on the first extracted core. Two causes made the rise. The first drawn core coupled
+IN_I_N 25.1 fF to VDD and IN_I_P 0.05 fF, and the first reduction moved every coupling to VDD onto
+VSS. The bench also opened its code-32 window 1 ns after the code change, where a code-change
+transient of the extracted core read 4.70 ps with no supply sine at all. The old front-end
+fixture moved the figure by 0.3 ps or less (design notes, Front-end fixture). The core now wires
+both inputs of each pair alike, the reduction keeps every coupling to VDD, and the window opens
+7.3 ns after the code change, as in the whole circuit's supply bench.
 
 The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (SIGNOFF PASS):
 
@@ -108,9 +112,11 @@ The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (S
 |---|---|
 | DRC (KLayout deck of the kit) | 0 errors |
 | LVS (Magic and netgen) | match |
-| unit_agreement, extracted core | at most 1%, met at four corners |
+| unit_agreement, extracted core | 0.042, 0.110, 0.170 and 0.030% at tt, ss_cold, ss_hot and ff_cold, against 1% |
 | Extracted devices | 2324 fingers, of which 322 are shorted dummies, merged to 398 devices by `make extracted` |
-| Extracted capacitors | 2744 (5261 fF), reduced to 820, of which 594 couplings (6394 fF, split couplings counted at both ends) |
+| Extracted capacitors | 2956 (5612 fF), reduced to 972, of which 746 couplings (6925 fF, split couplings counted at both ends) |
+| Couplings to VDD | 380 fF, kept as couplings to VDD |
+| Mixer inputs | IN_I_P, IN_I_N, IN_Q_P and IN_Q_N carry 176.7, 177.4, 177.4 and 177.5 fF, of which 26.5, 27.6, 27.6 and 27.6 fF to VDD |
 | Planted layout fault (one cascode source on the wrong bus) | caught by LVS |
 
 The IP's area is set by its supply filters, not by the drawn core. `make area` reads every
@@ -130,37 +136,39 @@ is somewhat larger. The specification sets no area limit.
 
 Each ngspice run is one thread. The stepped bench runs two transients side by side, each from
 the set state at code 0, the sweep four, one for each quadrant from the set state at its first
-code, the start-up bench the start-up beside a 16 ns run from the set state, and the power bench the
-whole circuit beside the decoder as the kit's standard cells. The other benches run one transient.
-The whole-circuit transients use the trapezoidal rule at reltol 3e-4 with
-steps of up to 10 ps (the start-up bench 1e-3 and 20 ps). Each command bench prints the CPU time
-of its ngspice runs. The table gives the clean-clone run of `.ci/run` on 8 cores, where up to
-eight runs and their parts shared the cores. `.ci/run` took 21 minutes 55 seconds, and every run
-finished within 10 minutes.
+code, the start-up bench the start-up beside a 16 ns run from the set state, and the power bench
+the whole circuit beside the decoder as the kit's standard cells. The other benches run one
+transient. The whole-circuit transients use the trapezoidal rule at reltol 3e-4 with steps of up
+to 10 ps (the start-up bench 1e-3 and 20 ps). Each command bench prints the CPU time of its
+ngspice runs. The table gives the clean-clone run of `.ci/run` on 8 cores, where up to eight runs
+and their parts shared the cores. `.ci/run` took 10 minutes 24 seconds, and every run finished
+within 5 minutes. The machine of this run was about twice as fast as that of the earlier record,
+whose supply runs took 231 to 266 s of CPU against 101 to 119 s here.
 
 | Bench | Simulated length | CPU time per run | Wall time per run | Runs |
 |---|---|---|---|---|
-| steps | two transients of 80 ns | 581 to 645 s | 498 to 523 s | 4 corners |
-| sweep | four transients of 72 ns | 1051 s | 405 s | tt |
-| supply | 64 ns | 231 to 266 s | 393 to 463 s | 4 corners |
-| duty | 36 ns | 122 to 130 s | 164 to 187 s | 8 seeds at tt |
-| power | 20 ns of the whole circuit beside 49 ns of the gate-level decoder | 58 s for both, from `signoff sim` at tt | 32 s, from `signoff sim` at tt | tt |
-| startup | 200 ns from zero, beside 16 ns from the set state | 446 to 524 s | 510 to 591 s | 4 corners |
-| cmfb | .op and .ac | at most the wall time | 4 to 9 s | 4 corners |
-| frontend_supply | 68 ns, front end only | at most the wall time | 292 to 309 s | ss_cold, ss_hot |
-| converter_chain | converter alone, 3 codes | at most the wall time | 114 to 132 s | ss_cold, ss_hot |
-| converter_supply | converter alone | at most the wall time | 114 to 159 s | ss_cold, ss_hot |
-| summing_node, mixers_operating_point | .op and .ac | at most the wall time | under 12 s | ss_cold, ss_hot |
+| steps | two transients of 80 ns | 269 to 294 s | 223 to 235 s | 4 corners |
+| sweep | four transients of 72 ns | 509 s | 202 s | tt |
+| supply | 64 ns | 101 to 119 s | 157 to 201 s | 4 corners |
+| duty | 36 ns | 56 to 65 s | 78 to 94 s | 8 seeds at tt |
+| power | 20 ns of the whole circuit beside 49 ns of the gate-level decoder | 78 s for both | 83 s | tt |
+| startup | 200 ns from zero, beside 16 ns from the set state | 202 to 221 s | 224 to 248 s | 4 corners |
+| cmfb | .op and .ac at SET = 8, 0 and 15 | at most the wall time | 31 to 50 s | 4 corners |
+| frontend_supply | 75 ns, top level with static segments | at most the wall time | 171 s | ss_cold, ss_hot |
+| converter_chain | converter alone, 3 codes | at most the wall time | 41 to 56 s | ss_cold, ss_hot |
+| converter_supply | converter alone | at most the wall time | 51 to 55 s | ss_cold, ss_hot |
+| summing_node, mixers_operating_point | .op and .ac | at most the wall time | under 4 s | ss_cold, ss_hot |
 | decoder | Icarus | at most the wall time | about 1 s | once |
-| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | at most the wall time | 218 to 577 s | 4 corners |
+| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | at most the wall time | 76 to 271 s | 4 corners |
 
 signoff starts runs in the order of the specification's rows, so the four stepped runs start
-first and the start-up runs near the middle. The deck benches print no CPU time. Each runs one ngspice thread, so its CPU time is at most its
-wall time, which includes the time that other runs took from it.
+first and the start-up runs near the middle. The deck benches print no CPU time. Each runs one
+ngspice thread, so its CPU time is at most its wall time, which includes the time that other runs
+took from it.
 
 ## Use
 
-You need the machine's ngspice, Icarus Verilog, Magic, Netgen, KLayout and `signoff`, the
+You need the machine's ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and `signoff`, the
 project's sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` means signed off.
 SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `make test`
 prints.
