@@ -1752,9 +1752,10 @@ reduction moved the couplings to VDD onto VSS. Both are the whole circuit with t
      - 89.6, 100.1
      - 87.5, 97.5
 
-The summing node's own error fell by about half at every corner. The inputs now see the same
-couplings to the slice tails, the segment drivers and the array buses, so a code no longer loads
-one side of a pair more than the other. function_corners is met at ff_cold for the first time and
+The summing node's own error fell by about half at every corner. The rewiring gave both inputs
+of each pair the same couplings to the slice tails, the segment drivers and the array buses, and
+the reduction now keeps the couplings to VDD. The two changes were not run apart in the stepped
+bench, so which of them lowered the error is not known. function_corners is met at ff_cold for the first time and
 still misses at ss_cold and ss_hot, where the chain's share holds most of the error. The CMFB
 margin fell by 1.1 to 2.1 deg with the real load, mostly through the core's 177 fF on each input
 line. Supply pushing moved by 0.5 ps or less except at ss_hot, where it fell by 0.49 ps.
