@@ -1156,7 +1156,7 @@ Input wiring of the mixers core
 The two inputs of each mixer pair carry one triangle in opposite phase, so they should see the
 same capacitance to every rail and to the array and summing nets. In the first drawn core they did
 not. IN_I_P had 0.05 fF to VDD against 25.07 fF on IN_I_N, and IN_Q_P 7.6 fF more in all than
-IN_Q_N (``make extracted`` at the previous commit, Magic's netlist of the extracted core).
+IN_Q_N (``make extracted`` at commit 2588887, Magic's netlist of the extracted core).
 
 You print each input's couplings with the following command. It reads Magic's netlist, gives
 each rail and signal net its own column in fF, lumps the slices' local nets under other, and
@@ -1196,7 +1196,7 @@ order alone). The core is now wired as follows.
 
 The common-centroid placement, the port labels and the pin list did not change. The planted
 layout fault still applies with its lines moved by four. The first table gives the couplings
-before the change (``make extracted`` at the previous commit, Magic's netlist).
+before the change (``make extracted`` at commit 2588887, Magic's netlist).
 
 .. list-table::
    :header-rows: 1
