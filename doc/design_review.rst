@@ -323,8 +323,8 @@ A fresh reviewer then tried to break the revised converter plan (cases G1 to G5)
      - The start-up figure never counted the time before the first output edge, so an output
        silent until 150 ns read as settled at once.
      - Serious
-     - A stretch without edges longer than 1.5 periods after the ramp, the lead-in included,
-       counts as unsettled, and a run that falls silent before its end is refused.
+     - A stretch without edges longer than 1.5 periods after the ramp, the wait for the first
+       edge included, counts as unsettled, and a run that falls silent before its end is refused.
      - ``tests/test_bench.py`` (silent lead-in reads 130 ns, a known decay, a silent stretch, a
        silent end), and the startup row (61.2, 72.9, 145.9 and 40.6 ns).
    * - F3

@@ -619,8 +619,8 @@ def startup_settle(reference_time, reference_out, reference_window, time, out, r
     The settled phase of each edge direction comes from the reference waveform's edges inside
     reference_window. Each edge of the start-up waveform after ramp_end is wrapped into half a
     period, since the divider may lock in either of its two states. A stretch without edges longer
-    than 1.5 periods, the lead-in after the ramp included, counts as unsettled up to the edge that
-    ends it. The last STARTUP_CONFIRM_NS before stop must hold every edge within 0.5 deg, else the
+    than 1.5 periods after the ramp, the wait for the first edge included, counts as unsettled up
+    to the edge that ends it. The last STARTUP_CONFIRM_NS before stop must hold every edge within 0.5 deg, else the
     run is refused. Returns the settle time in ns and whether the divider came up in the other state.
     """
     period = 1.0 / frequency
@@ -654,7 +654,7 @@ def startup_settle(reference_time, reference_out, reference_window, time, out, r
         if bad.size:
             last_bad = max(last_bad, bad[-1])
 
-        # Count a stretch with no edge as unsettled, the lead-in after the ramp included
+        # Count a stretch with no edge as unsettled, the wait for the first edge included
         gaps = np.nonzero(np.diff(np.concatenate(([ramp_end], times))) > 1.5 * period)[0]
         if gaps.size:
             last_bad = max(last_bad, times[gaps[-1]])
