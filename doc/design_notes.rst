@@ -1759,3 +1759,16 @@ bench, so which of them lowered the error is not known. function_corners is met 
 still misses at ss_cold and ss_hot, where the chain's share holds most of the error. The CMFB
 margin fell by 1.1 to 2.1 deg with the real load, mostly through the core's 177 fF on each input
 line. Supply pushing moved by 0.5 ps or less except at ss_hot, where it fell by 0.49 ps.
+
+Start-up measurement
+--------------------
+
+The start-up figure looked for late or wrong edges only between edges, so it never counted the
+time from the end of the supply ramp to the first edge. An output held low until 150 ns and then
+toggling at the settled phase read 0 ns. The measurement now counts the wait for the first edge
+like any other stretch without edges longer than 1.5 periods, and it refuses a run whose output
+falls silent before its end, which the last 10 ns check had passed with no edge in it. The
+synthetic case reads 130 ns (``tests/test_bench.py``). On the whole circuit the figure moved from
+62.2, 74.4, 143.4 and 48.6 ns to 61.2, 72.9, 145.9 and 40.6 ns at tt, ss_cold, ss_hot and
+ff_cold, with the rewired core in the same run, so the change of the rule and the change of the
+core were not run apart.
