@@ -1459,7 +1459,8 @@ code only the registers' clock moves, so this is the figure that the row defines
      - 7.734 mW
      -
 
-The run was ``signoff sim signoff/tauquad.toml power --corner tt`` on the extracted core. Its
+The run was ``signoff sim signoff/tauquad.toml power --corner tt`` on the first drawn core, and
+the clean-clone CI run of 19b7d84 on the rewired core gave the same three figures. Its
 two ngspice runs took 58 s of CPU in 32 s, 27 s for the whole circuit and 32 s for the decoder.
 Steps of up to 50 ps in the decoder's run gave 0.1751 mW in 28 s, against 0.1748 mW in 74 s at
 10 ps (copies of the decoder's deck at tt).
@@ -1490,6 +1491,10 @@ The segments stand at code 0 through 200 ohm. There the I mixer weighs 127 with 
 positive pair, so the integrator under test drives its heaviest and least balanced load, and the
 set states open on that code. Code 32 gave 53.006 deg at tt against 53.019 deg at code 0
 (``cmfb`` probe at tt, extracted core).
+
+The table gives ``signoff sim`` runs of ``cmfb`` on the first drawn core, before its inputs were
+wired alike. On the rewired core the clean-clone CI run of 19b7d84 gave 52.9, 52.3, 60.5 and
+50.8 deg at SET = 8, and the planted fault 28.0 to 42.0 deg.
 
 .. list-table:: CMFB phase margin in deg (``cmfb``, code 0)
    :header-rows: 1
@@ -1561,6 +1566,9 @@ moved by at most 0.63 mV, on the triangles at ss_cold, and the clocks and ramps 
 summing node drifted by -0.079, 0.004, 0.014 and -0.220 deg over the 56 ns at tt, ss_cold,
 ss_hot and ff_cold. From the new set state ``frontend_settle`` drifts by -0.011 deg at ss_cold
 and 0.004 deg at ss_hot (245 and 186 s). The converter's nodes start from the operating point.
+
+The next two tables give ``signoff sim`` runs on the first drawn core, before its inputs were
+wired alike, with the code-32 window opening 1 ns after the code change.
 
 .. list-table:: Front-end supply pushing on the new fixture (``frontend_supply``, extracted core)
    :header-rows: 1

@@ -119,10 +119,10 @@ The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (S
 | Mixer inputs | IN_I_P, IN_I_N, IN_Q_P and IN_Q_N carry 176.7, 177.4, 177.4 and 177.5 fF, of which 26.5, 27.6, 27.6 and 27.6 fF to VDD |
 | Planted layout fault (one cascode source on the wrong bus) | caught by LVS |
 
-The IP's area is set by its supply filters, not by the drawn core. `make area` reads every
-capacitor and resistor of the cells and the drawn core's GDS. A capacitor counts its cap_cmim
-plate and a resistor its drawn body, without heads, enclosures or spacing, so the real footprint
-is somewhat larger. The specification sets no area limit.
+The IP's area is set by its supply filters, not by the drawn core. `make area`, which `make test`
+printed in the same run, reads every capacitor and resistor of the cells and the drawn core's
+GDS. A capacitor counts its cap_cmim plate and a resistor its drawn body, without heads,
+enclosures or spacing, so the real footprint is somewhat larger. The specification sets no area limit.
 
 | Block | Capacitors | Capacitor area | Resistors | Resistor area |
 |---|---|---|---|---|
