@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tauquad import decoder_power, phase, stimulus
+from tauquad import blocks, decoder_power, model, phase, stimulus
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 1e9
@@ -690,8 +690,81 @@ def startup():
     figure("settle_ns", settle_ns)
 
 
+# Error model
+MODEL_TABLE = "model_phases.csv"
+
+
+def around(values, centre):
+    """Each angle moved by whole turns to within half a turn of the centre."""
+    return [value + 360.0 * round((centre - value) / 360.0) for value in values]
+
+
+def error_model(folder):
+    """Simulate the model's blocks at this corner and sample, and return its parts.
+
+    The front end runs first, since the mixers are swept about the triangles' levels, and the
+    converter last, since it is fed the summing-node waves that the model forms from both.
+    """
+    say("model: front end, 22 ns of the top level at code 32 from the set state")
+    run_ngspice([blocks.frontend_deck(folder)], folder)
+    triangles, levels = blocks.frontend_result(folder)
+
+    say("model: mixers, DC sweeps of each slice and .ac of the summing node")
+    run_ngspice([blocks.mixers_deck(folder, triangles, levels)], folder)
+    mixer_i, mixer_q, level = blocks.mixers_result(folder, (folder / "model_mixers.log").read_text())
+
+    # Time the converter behind the model's own waves
+    positions = blocks.CONVERTER_POSITIONS
+    waves = model.summing_waves(triangles, mixer_i, mixer_q, positions)
+    ordered = [waves[position] for position in positions]
+    say(f"model: converter behind {len(positions)} summing-node waves, and at code 32 at two supplies")
+    decks = [blocks.converter_deck(folder, ordered, level),
+             blocks.converter_deck(folder, [waves[32]], level, name="model_converter_low"),
+             blocks.converter_deck(folder, [waves[32]], level, supply=f"{{vdd+{blocks.SUPPLY_STEP}}}",
+                                   name="model_converter_high")]
+    run_ngspice(decks, folder)
+    at_output, duties = blocks.converter_result(folder, len(positions))
+    lags = [output - model.summing_phase(wave) for output, wave in zip(at_output, ordered)]
+    lags = around(lags, lags[0])
+    low, _ = blocks.converter_result(folder, 1, "model_converter_low")
+    high, _ = blocks.converter_result(folder, 1, "model_converter_high")
+    supply_ps_per_v = around(high, low[0])[0] - low[0]
+    supply_ps_per_v *= PERIOD_NS * 1e3 / 360.0 / blocks.SUPPLY_STEP
+    converter = model.Converter(positions, lags)
+    figures = {**triangles.figures(), "converter_duty_min_pct": min(duties),
+               "converter_duty_max_pct": max(duties), "converter_lag_spread_deg": max(lags) - min(lags),
+               "converter_delay_ps_per_v": supply_ps_per_v, "summing_level_v": level}
+    return (triangles, mixer_i, mixer_q, converter), figures
+
+
+def model_bench():
+    """Phase of all 256 codes from the model, with the sample's mismatch where signoff gives one."""
+    folder = run_folder()
+    sample = os.environ.get("SIGNOFF_SEED")
+    say(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+        f"{'seed ' + sample if sample else 'no mismatch'}")
+    parts, figures = error_model(folder)
+    codes, at_node, at_output = model.predict(*parts)
+    errors = phase.errors(codes, at_output)
+    node_errors = phase.errors(codes, at_node)
+    chain = [output - node for output, node in zip(errors, node_errors)]
+    with open(folder / MODEL_TABLE, "w") as table:
+        table.write("code,phase_deg,error_deg\n")
+        for code, value, error in zip(codes, at_output, errors):
+            table.write(f"{code},{value:.5f},{error:.5f}\n")
+    for code, value in zip(codes, at_output):
+        figure(f"phase_code_{code}_deg", value)
+    for name, value in figures.items():
+        figure(name, value)
+    worst = int(np.argmax(np.abs(errors)))
+    say(f"model: worst code {codes[worst]}, {errors[worst]:+.3f} deg")
+    figure("sum_error_max_deg", phase.largest_error(node_errors))
+    figure("chain_error_max_deg", phase.largest_error(chain))
+    figure("error_max_deg", phase.largest_error(errors))
+
+
 BENCHES = {"steps": steps, "sweep": sweep, "settle": settle, "duty": duty, "power": power, "supply": supply,
-           "startup": startup}
+           "startup": startup, "model": model_bench}
 
 
 def main():
@@ -700,7 +773,7 @@ def main():
     arguments = parser.parse_args()
     try:
         BENCHES[arguments.bench]()
-    except (BenchError, phase.MeasurementError) as error:
+    except (BenchError, blocks.BlockError, model.ModelError, phase.MeasurementError) as error:
         print(f"{arguments.bench}: refused: {error}", file=sys.stderr)
         sys.exit(1)
 

@@ -153,6 +153,181 @@ TABLES = {
 }
 
 
+
+# Block-fed model
+# The model below takes its parts from block simulations at the corner and sample that signoff
+# gives (tauquad.blocks): the triangles at the mixer inputs from the front end, each slice's
+# transfer from DC sweeps of the mixers, the summing node's response from .ac, and the
+# converter's lag from a transient of the converter behind the model's own summing-node waves.
+
+SLICE_WEIGHTS = [1, 2, 4] + [8] * 15
+FIT_DEGREE = 7
+
+
+def time_grid():
+    return np.arange(SAMPLES) * PERIOD / SAMPLES
+
+
+def steering_word(weight):
+    """Steering word n of a signed odd weight, with 2n - 127 = weight."""
+    magnitude = abs(weight)
+    return 64 + (magnitude - 1) // 2 if weight > 0 else 63 - (magnitude - 1) // 2
+
+
+def word_bits(word):
+    """Slice bits of a word: three binary bits, then fifteen thermometer bits."""
+    if not 0 <= word < 128:
+        raise ModelError(f"word {word} is not from 0 to 127")
+    return [(word >> k) & 1 for k in range(3)] + [int(k < word >> 3) for k in range(15)]
+
+
+def segment_bits(code):
+    """I and Q slice bits of a code, as the decoder registers them."""
+    i_weight, q_weight = weights(code)
+    return word_bits(steering_word(i_weight)), word_bits(steering_word(q_weight))
+
+
+def finite(name, values):
+    values = np.asarray(values)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} is empty or holds a value that is not a number")
+    return values
+
+
+@dataclass
+class Triangles:
+    """Differential I and Q triangles at the mixer inputs over one period, and their levels."""
+    i: np.ndarray
+    q: np.ndarray
+    i_level: float
+    q_level: float
+
+    def check(self):
+        for name in ("i", "q"):
+            wave = finite(f"the {name} triangle", getattr(self, name))
+            if wave.shape != (SAMPLES,):
+                raise ModelError(f"the {name} triangle holds {wave.size} samples, not {SAMPLES}")
+            if np.ptp(wave) < 1e-3:
+                raise ModelError(f"the {name} triangle is flat")
+        finite("the triangle levels", [self.i_level, self.q_level])
+
+    def figures(self):
+        """Peak, offset and quadrature of the triangles."""
+        time = time_grid()
+        i_rising, i_falling = phase.crossings(np.append(time, PERIOD), np.append(self.i, self.i[0]), 0.0)
+        q_rising, q_falling = phase.crossings(np.append(time, PERIOD), np.append(self.q, self.q[0]), 0.0)
+        if len(i_falling) != 1 or len(q_falling) != 1:
+            raise ModelError("a triangle does not cross zero once each way in a period")
+        lag = ((q_falling[0] - i_falling[0]) / PERIOD) % 1.0
+        return {"triangle_peak_i_mv": 1e3 * np.ptp(self.i) / 2, "triangle_peak_q_mv": 1e3 * np.ptp(self.q) / 2,
+                "triangle_offset_i_mv": 1e3 * (np.max(self.i) + np.min(self.i)) / 2,
+                "triangle_offset_q_mv": 1e3 * (np.max(self.q) + np.min(self.q)) / 2,
+                "quadrature_error_deg": 360.0 * lag - 90.0}
+
+
+@dataclass
+class MixerTable:
+    """One mixer's summing-node transfer from DC sweeps, and its .ac response.
+
+    base is the summing node's differential level over the sweep with every slice on its plus
+    pair. Each row of flips is the same sweep with one slice turned to its minus pair, so the
+    row less the base is that slice's own share, with its own current and pair offsets.
+    response is the summing node's .ac transfer at 1 to 64 GHz.
+    """
+    sweep: np.ndarray
+    base: np.ndarray
+    flips: np.ndarray
+    response: np.ndarray
+
+    def check(self):
+        sweep = finite("the sweep", self.sweep)
+        if sweep.ndim != 1 or sweep.size < FIT_DEGREE + 2 or np.any(np.diff(sweep) <= 0):
+            raise ModelError("the sweep is too short or does not rise")
+        if finite("the base sweep", self.base).shape != sweep.shape:
+            raise ModelError("the base sweep and its inputs differ in length")
+        if finite("the slice sweeps", self.flips).shape != (len(SLICE_WEIGHTS), sweep.size):
+            raise ModelError(f"expected {len(SLICE_WEIGHTS)} slice sweeps of {sweep.size} points")
+        if finite("the .ac response", self.response).ndim != 1 or self.response.size < 2:
+            raise ModelError("the .ac response needs the harmonics from 1 GHz")
+
+    def fit(self, curve):
+        return np.polynomial.Polynomial.fit(self.sweep, curve, FIT_DEGREE)
+
+    def shares(self, wave):
+        """Base level and each slice's share along an input wave."""
+        if np.max(np.abs(wave)) > np.max(np.abs(self.sweep)) * 1.0001:
+            raise ModelError("the triangle runs outside the mixers' sweep")
+        base = self.fit(self.base)(wave)
+        shares = np.array([self.fit(flip - self.base)(wave) for flip in self.flips])
+        return base, shares
+
+    def shaping(self):
+        """Summing node's response at each harmonic, against its DC gain."""
+        gain = self.fit(self.base).deriv()(0.0)
+        if not gain > 0:
+            raise ModelError("the base sweep does not rise through zero input")
+        return self.response / gain
+
+
+@dataclass
+class Converter:
+    """Converter's lag behind the summing node, at codes of the first quadrant by position."""
+    positions: list
+    lags_deg: list
+
+    def check(self):
+        if len(self.positions) != len(self.lags_deg) or len(self.positions) < 2:
+            raise ModelError("the converter needs a lag at two positions or more")
+        finite("the converter's lags", self.lags_deg)
+        if list(self.positions) != sorted(set(self.positions)) or self.positions[0] != 0 or self.positions[-1] != 63:
+            raise ModelError("the converter's positions must rise from 0 to 63")
+
+    def lag(self, code):
+        return float(np.interp(code % 64, self.positions, self.lags_deg))
+
+
+def summing_waves(triangles, mixer_i, mixer_q, codes=CODES):
+    """Summing-node wave of each code, with the node's response applied."""
+    triangles.check()
+    mixer_i.check()
+    mixer_q.check()
+    base_i, shares_i = mixer_i.shares(triangles.i)
+    base_q, shares_q = mixer_q.shares(triangles.q)
+    shaping_i, shaping_q = mixer_i.shaping(), mixer_q.shaping()
+    waves = {}
+    for code in codes:
+        bits_i, bits_q = segment_bits(code)
+
+        # Add the share of each slice turned to its minus pair
+        level_i = base_i + (1 - np.array(bits_i)) @ shares_i
+        level_q = base_q + (1 - np.array(bits_q)) @ shares_q
+
+        # Filter each by the summing node, keeping harmonics up to the .ac's last
+        spectrum = np.zeros(SAMPLES // 2 + 1, dtype=complex)
+        for level, shaping in ((level_i, shaping_i), (level_q, shaping_q)):
+            harmonics = np.fft.rfft(level)
+            spectrum[0] += harmonics[0]
+            count = min(shaping.size, spectrum.size - 1)
+            spectrum[1:count + 1] += harmonics[1:count + 1] * shaping[:count]
+        waves[code] = np.fft.irfft(spectrum, SAMPLES)
+    return waves
+
+
+def summing_phase(wave):
+    """Phase of the squared wave about its mean, as the AC-coupled converter squares it."""
+    return fundamental_phase(time_grid(), wave - np.mean(wave))
+
+
+def predict(triangles, mixer_i, mixer_q, converter, codes=CODES):
+    """Summing-node and output phase of every code, unwrapped against the linear law."""
+    converter.check()
+    codes = list(codes)
+    waves = summing_waves(triangles, mixer_i, mixer_q, codes)
+    at_node = [summing_phase(waves[code]) for code in codes]
+    at_output = [p + converter.lag(code) for p, code in zip(at_node, codes)]
+    return codes, phase.unwrap(codes, at_node), phase.unwrap(codes, at_output)
+
+
 def main():
     parser = argparse.ArgumentParser(description="Phase law of ideal triangles through a chain of stages.")
     parser.add_argument("--pole", type=float, action="append", default=[], help="a pole in ps, one per option")

@@ -1,0 +1,310 @@
+"""Block simulations of the error model"""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from tauquad import model
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP_LEVEL = ROOT / "cells" / "tauquad_analog.spice"
+
+# Front-end run
+# Settle 20 ns from the whole circuit's set state at code 32, as every bench does, then keep
+# two periods. The set state carries no mismatch, so the sample's own offsets settle here.
+FRONTEND_CODE = 32
+FRONTEND_SETTLE_NS = 20.0
+FRONTEND_KEPT_NS = 2.0
+TRIANGLES = ("v(xdut.triangle_i_p)", "v(xdut.triangle_i_n)", "v(xdut.triangle_q_p)", "v(xdut.triangle_q_n)")
+BIAS_OUTPUTS = ("ib_divider", "ib_integrator_i", "ib_integrator_q", "ib_converter")
+FRONTEND_SAVED = [*TRIANGLES, "v(xdut.sum_p)", "v(xdut.sum_n)", "v(out)",
+                  *(f"v(xdut.{name})" for name in BIAS_OUTPUTS)]
+
+# Mixers run
+# Sweep each mixer's differential input over 1.15 times the triangle's peak in 16 steps, and
+# solve tighter than the transients, because a weight-1 slice moves the summing node by 1% of
+# its swing and its share is the difference of two sweeps.
+SWEEP_MARGIN = 1.15
+SWEEP_STEPS = 16
+DC_SOLVER = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+HARMONICS = 64
+
+# Converter run
+# Feed each code's summing-node wave for three periods and time the last. Neighbouring codes
+# follow each other in the order of their weights, so a slot opens on a similar wave.
+CONVERTER_PERIODS = 3
+CONVERTER_POINTS = 100
+CONVERTER_POSITIONS = [0, 1, 2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 62, 63]
+SUPPLY_STEP = 0.02
+TRANSIENT_SOLVER = ".option method=trap reltol=3e-4"
+
+# Output load, four clock buffers on their own supply and 20 fF of wire
+OUTPUT_LOAD = ["vload vdd_load 0 {vdd}",
+               *(f"xload{k} load_out{k} out vdd_load 0 sg13g2_buf_16" for k in range(4)),
+               "cwire_out out 0 20f",
+               *(f"cload_out{k} load_out{k} 0 5f" for k in range(4))]
+
+
+class BlockError(RuntimeError):
+    """A block result that the model cannot use."""
+
+
+def top_level_lines(names):
+    """Instance lines of the top level, by name, with continuation lines joined.
+
+    The model's block runs take the bias, mixers, summing loads and converter from the top level
+    itself, so a change there reaches them.
+    """
+    text = TOP_LEVEL.read_text()
+    body = text.split(".subckt tauquad_analog", 1)[1].split(".ends", 1)[0]
+    joined = re.sub(r"\n\+", " ", body)
+    found = {}
+    for line in joined.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() in {name.lower() for name in names}:
+            found[fields[0].lower()] = line.split(";")[0].split("$")[0].rstrip()
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise BlockError(f"the top level has no instance {', '.join(missing)}")
+    return [found[name.lower()] for name in names]
+
+
+def header_lines():
+    try:
+        return [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    except KeyError as error:
+        raise BlockError(f"{error.args[0]} is not set; run the model through signoff") from error
+
+
+def rooted(text):
+    return text.replace("$ROOT", str(ROOT))
+
+
+# Front end
+
+def frontend_deck(folder):
+    """Whole top level at code 32 with static segments, from the set state."""
+    stop = FRONTEND_SETTLE_NS + FRONTEND_KEPT_NS
+    lines = ["* Tauquad model front end",
+             *header_lines(),
+             "vsupply vdd_pad 0 {vdd}",
+             ".param code_change=1p",
+             rooted((ROOT / "tb" / "blocks" / "frontend.inc").read_text()),
+             (ROOT / "tb" / f"initial_state_code_{FRONTEND_CODE}.inc").read_text(),
+             TRANSIENT_SOLVER,
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             f"save {' '.join(FRONTEND_SAVED)}",
+             f"tran 2p {stop:g}n {FRONTEND_SETTLE_NS - 1:g}n 10p",
+             f"wrdata model_frontend.txt {' '.join(FRONTEND_SAVED)}",
+             ".endc",
+             ".end"]
+    deck = folder / "model_frontend.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def read_table(path, columns=None):
+    """Read a wrdata file with a header line into named columns."""
+    path = Path(path)
+    if not path.exists():
+        raise BlockError(f"{path.name} was not written")
+    with path.open() as handle:
+        header = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise BlockError(f"{path.name} holds a line that is not numbers: {error}") from error
+    if not header or data.shape[0] < 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
+        raise BlockError(f"{path.name} has no header, too few rows or a value that is not a number")
+    table = {name: data[:, index] for index, name in enumerate(header)}
+    for name in columns or []:
+        if name not in table:
+            raise BlockError(f"{path.name} has no column {name}")
+    return table
+
+
+def one_period(time, wave, stop):
+    """The last period before stop, resampled onto the model's grid."""
+    grid = stop - model.PERIOD + model.time_grid()
+    if time[0] > grid[0] + 1e-15 or time[-1] < stop - 1e-13:
+        raise BlockError("the run does not cover its last period")
+    return np.interp(grid, time, wave)
+
+
+def frontend_result(folder):
+    """Triangles at the mixer inputs and the bias outputs' levels."""
+    table = read_table(folder / "model_frontend.txt", ["time", *FRONTEND_SAVED])
+    stop = (FRONTEND_SETTLE_NS + FRONTEND_KEPT_NS) * 1e-9
+    time = table["time"]
+    i_p, i_n, q_p, q_n = (one_period(time, table[name], stop) for name in TRIANGLES)
+    levels = {name: float(table[f"v(xdut.{name})"][-1]) for name in BIAS_OUTPUTS}
+    return model.Triangles(i=i_p - i_n, q=q_p - q_n, i_level=float(np.mean(i_p + i_n) / 2),
+                           q_level=float(np.mean(q_p + q_n) / 2)), levels
+
+
+# Mixers
+
+def supply_value():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BlockError("SIGNOFF_VDD is not set to a number; run the model through signoff") from error
+
+
+def mixers_deck(folder, triangles, levels):
+    """Bias, mixers, summing loads and converter of the top level, with DC inputs.
+
+    Each mixer is swept with every slice steered to the plus pair, then once with each slice
+    turned round, and the summing node's transfer from each input is taken by .ac.
+    """
+    vdd = supply_value()
+    peak = SWEEP_MARGIN * max(np.max(np.abs(triangles.i)), np.max(np.abs(triangles.q)))
+    step = 2 * peak / SWEEP_STEPS
+    lines = ["* Tauquad model mixers",
+             *header_lines(),
+             "vground vss 0 0",
+             "vsupply vdd 0 {vdd}",
+             "iref 0 iref 100u",
+             "rref iref 0 1meg",
+             "* Bias outputs of the other blocks, held at their levels in the front-end run",
+             *(f"vhold_{name} {name} 0 {levels[name]:.6g}" for name in BIAS_OUTPUTS[:3]),
+             "* Differential inputs about the triangles' levels",
+             f"vlevel_i level_i 0 {triangles.i_level:.6g}",
+             f"vlevel_q level_q 0 {triangles.q_level:.6g}",
+             "vdiff_i diff_i 0 dc 0 ac 0",
+             "vdiff_q diff_q 0 dc 0 ac 0",
+             "einput_i_p triangle_i_p level_i diff_i 0 0.5",
+             "einput_i_n triangle_i_n level_i diff_i 0 -0.5",
+             "einput_q_p triangle_q_p level_q diff_q 0 0.5",
+             "einput_q_n triangle_q_n level_q diff_q 0 -0.5",
+             "* Segments, every slice on its plus pair",
+             *(f"vseg_{side}{k} seg_{side}{k} 0 {vdd:g}" for side in "iq" for k in range(18)),
+             *top_level_lines(["Xbias", "Xmixers", "Xload_p", "Xload_n", "Cwire_sum_p", "Cwire_sum_n",
+                               "Xconverter"]),
+             DC_SOLVER,
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+    for side in "iq":
+        sweep = f"dc vdiff_{side} {-peak:.6g} {peak + step / 2:.6g} {step:.6g}"
+        lines += [sweep, "let sum = v(sum_p) - v(sum_n)", f"wrdata model_mixers_{side}_base.txt sum"]
+        for k in range(18):
+            lines += [f"alter vseg_{side}{k} dc=0", sweep, "let sum = v(sum_p) - v(sum_n)",
+                      f"wrdata model_mixers_{side}_flip{k}.txt sum", f"alter vseg_{side}{k} dc={vdd:g}"]
+    for side in "iq":
+        other = "q" if side == "i" else "i"
+        lines += [f"alter vdiff_{side} ac=1", f"alter vdiff_{other} ac=0",
+                  f"ac lin {HARMONICS} 1g {HARMONICS}g",
+                  "let sum_real = real(v(sum_p) - v(sum_n))",
+                  "let sum_imaginary = imag(v(sum_p) - v(sum_n))",
+                  f"wrdata model_mixers_{side}_ac.txt sum_real sum_imaginary"]
+    lines += ["op", "let level = (v(sum_p) + v(sum_n)) / 2",
+              "echo \"summing_level = $&level\"", ".endc", ".end"]
+    deck = folder / "model_mixers.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def mixers_result(folder, log_text):
+    """Slice tables of both mixers and the summing node's response."""
+    tables = {}
+    for side in "iq":
+        base = read_table(folder / f"model_mixers_{side}_base.txt", ["sum"])
+        sweep = base[next(iter(base))]
+        flips = [read_table(folder / f"model_mixers_{side}_flip{k}.txt", ["sum"])["sum"] for k in range(18)]
+        if any(flip.size != sweep.size for flip in flips):
+            raise BlockError(f"the {side} mixer's sweeps differ in length")
+        response = read_table(folder / f"model_mixers_{side}_ac.txt", ["sum_real", "sum_imaginary"])
+        if response["sum_real"].size != HARMONICS:
+            raise BlockError(f"the {side} mixer's .ac has {response['sum_real'].size} points, not {HARMONICS}")
+        tables[side] = model.MixerTable(sweep=sweep, base=base["sum"], flips=np.array(flips),
+                                        response=response["sum_real"] + 1j * response["sum_imaginary"])
+    match = re.search(r"^summing_level = (\S+)$", log_text, re.M)
+    if not match:
+        raise BlockError("the mixers run printed no summing_level")
+    return tables["i"], tables["q"], float(match.group(1))
+
+
+# Converter
+
+def converter_codes():
+    return list(CONVERTER_POSITIONS)
+
+
+def pwl(name, node, times, values):
+    points = " ".join(f"{t * 1e9:.5f}n {v:.6g}" for t, v in zip(times, values))
+    wrapped = re.sub(r"((?:\S+ \S+ ){8})", "\\1\n+ ", points)
+    return f"{name} {node} 0 pwl({wrapped})"
+
+
+def converter_deck(folder, waves, level, supply="{vdd}", name="model_converter"):
+    """Bias and converter of the top level behind each code's summing-node wave.
+
+    Ideal sources stand in for the summing node, which the model forms from the mixers run. They
+    drive the converter's inputs directly, so the converter's kick-back into the node is left out.
+    """
+    period_points = CONVERTER_POINTS
+    times, values = [], []
+    for slot, wave in enumerate(waves):
+        coarse = np.interp(np.arange(period_points) / period_points * model.PERIOD, model.time_grid(), wave)
+        for period in range(CONVERTER_PERIODS):
+            start = (slot * CONVERTER_PERIODS + period) * model.PERIOD
+            times.extend(start + np.arange(period_points) * model.PERIOD / period_points)
+            values.extend(coarse)
+    times = np.array(times) + model.PERIOD / period_points
+    values = np.array(values)
+
+    # Open on the first wave's mean, so the operating point charges the input coupling to it
+    times = np.concatenate([[0.0], times])
+    values = np.concatenate([[np.mean(waves[0])], values])
+    stop = times[-1]
+    lines = [f"* Tauquad {name}",
+             *header_lines(),
+             "vground vss 0 0",
+             f"vsupply vdd 0 {supply}",
+             "iref 0 iref 100u",
+             "rref iref 0 1meg",
+             "vhold_ib_divider ib_divider 0 0.6",
+             "vhold_ib_integrator_i ib_integrator_i 0 0.8",
+             "vhold_ib_integrator_q ib_integrator_q 0 0.8",
+             f"vlevel sum_level 0 {level:.6g}",
+             pwl("vwave", "wave", times, values),
+             "esum_p sum_p sum_level wave 0 0.5",
+             "esum_n sum_n sum_level wave 0 -0.5",
+             *top_level_lines(["Xbias", "Xconverter"]),
+             *OUTPUT_LOAD,
+             TRANSIENT_SOLVER,
+             ".control",
+             "set num_threads=1",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "save v(out) v(wave)",
+             f"tran 2p {stop * 1e9:.4f}n 0 10p",
+             f"wrdata {name}.txt v(out) v(wave)",
+             ".endc",
+             ".end"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def converter_result(folder, count, name="model_converter"):
+    """Phase and duty of OUT in the last period of each slot."""
+    table = read_table(folder / f"{name}.txt", ["time", "v(out)"])
+    time, out = table["time"], table["v(out)"]
+    threshold = supply_value() / 2
+    phases, duties = [], []
+    for slot in range(count):
+        start = (slot * CONVERTER_PERIODS + CONVERTER_PERIODS - 1) * model.PERIOD + model.PERIOD / CONVERTER_POINTS
+        inside = (time >= start - 20e-12) & (time <= start + model.PERIOD + 20e-12)
+        wave = np.interp(start + model.time_grid(), time[inside], out[inside]) - threshold
+        phases.append(model.fundamental_phase(model.time_grid(), wave))
+        duties.append(100.0 * float(np.mean(wave > 0)))
+    return phases, duties
