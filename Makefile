@@ -97,3 +97,15 @@ layout-picture: layout
 extracted: layout
 	signoff extract signoff/mixers.toml tauquad_mixers
 	$(PYTHON) -m tauquad.extraction --schematic cells/tauquad_mixers.spice build/extracted/tauquad_mixers.spice build/extracted/tauquad_mixers_merged.spice
+
+# Run the decoder through the kit's OpenROAD flow, then picture it for doc/decoder_layout.png
+FLOW_GDS := build/flow/orfs/results/ihp-sg13g2/tauquad_decoder/base/6_final.gds
+
+.PHONY: flow flow-picture
+
+flow:
+	bash flow/run.sh
+
+flow-picture:
+	test -s $(FLOW_GDS) || bash flow/run.sh
+	$(KLAYOUT_PYTHON) flow/picture.py $(FLOW_GDS) doc/decoder_layout.png
