@@ -1780,3 +1780,35 @@ synthetic case reads 130 ns (``tests/test_bench.py``). On the whole circuit the 
 62.2, 74.4, 143.4 and 48.6 ns to 61.2, 72.9, 145.9 and 40.6 ns at tt, ss_cold, ss_hot and
 ff_cold, with the rewired core in the same run, so the change of the rule and the change of the
 core were not run apart.
+
+Decoder flow
+------------
+
+The decoder runs through the kit's stock OpenROAD flow as the command bench ``flow``. The flow
+repairs both Liberty corners (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C) in one session
+with a hold margin of 50 ps, builds the clock tree in clusters of 8 with buffers every 100 um,
+puts the routing tracks on the cells' grid (0.48 um by 0.42 um on Metal1 to Metal5), and fills
+with filler cells only. The port budgets count from the mean clock arrival at the registers, so
+the constraints are sourced again once the tree is built, and timing is repaired then rather than
+in the stock step. The inputs get 1.6 ns of the 4 ns period and the outputs 1 ns, with a 5%
+derate on cells and nets, early and late.
+
+Timing and routing closed on the first complete run. In the run of ``signoff sim`` on commit
+b163068 the slack was 0.325 ns at the slow corner and 0.106 ns at the fast corner, both set by
+the hold check of the outputs (SEG_Q[14]) against their -min output delay of 0. Three things
+needed a change on the way.
+
+- The stock final report gives only the worst slack of both corners together, and the
+  ``report_worst_slack`` of this OpenROAD takes no corner (STA-0562). A hook after the final
+  report writes ``report_checks -scenes CORNER -format slack_only`` for each corner and for setup
+  and hold, on the extracted layout, and the bench reads that report.
+- The kit's minimal KLayout deck, run on the final GDS, reported 15 items, one for each global
+  density rule (Activ, GatPoly, Metal1 to Metal5, their fill coverage, and both top metals). A
+  block of 124 um cannot meet a chip's density, which fill sets at the top level, so the bench
+  leaves those rules out by name and counts every other item. No other item was reported.
+- The platform's Liberty files are an older revision of the kit's (0.1.3 against 0.1.4, with
+  other footprints and capacitance ranges), so the flow reads the kit's own files.
+
+With HOME set to an empty string, KLayout writes its settings folder at the root of the file
+system. With HOME set to an empty folder, the bench gives the same figures.
+

@@ -166,6 +166,52 @@ first and the start-up runs near the middle. The deck benches print no CPU time.
 ngspice thread, so its CPU time is at most its wall time, which includes the time that other runs
 took from it.
 
+## Decoder flow
+
+The decoder is placed and routed by the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2),
+which is the command bench `flow`. You run it with `make flow`, or as signoff does with
+`signoff sim signoff/tauquad.toml flow --corner tt --out build/work/flow`. `flow/run.sh`
+synthesises `rtl/decoder.sv` through the slang front end of Yosys, places and routes it for the
+250 MHz update clock on two cores, times the extracted layout at the kit's slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty with a 5% derate on cells and nets, and checks the GDS with the
+kit's minimal KLayout deck. Its work folder is `build/flow`, or the run folder that signoff gives.
+You need OpenROAD and the flow scripts at `$FLOW_HOME` (`/opt/orfs/flow`).
+
+The bench prints three figures, which `tauquad/flow.py` reads from the flow's own reports.
+
+| Figure | Meaning | Limit |
+|---|---|---|
+| slack_slow_ns | Worst setup, hold, recovery or removal slack at the slow corner | at least 0 ns |
+| slack_fast_ns | The same at the fast corner | at least 0 ns |
+| violations | Routing DRC errors, nets that break the antenna rule, max slew, capacitance and fanout violations, and items of the KLayout deck | 0 |
+
+The KLayout count leaves out the deck's fifteen global density rules. They are judged on the
+whole chip after fill, and a block this small fails every one of them.
+
+The run of `signoff sim signoff/tauquad.toml flow --corner tt --out build/work/flow` on commit
+b163068 met all three rows. It took 65 s of wall time and 69 s of CPU time.
+
+| Result | Slow corner | Fast corner |
+|---|---|---|
+| Setup slack | 0.779 ns | 1.699 ns |
+| Hold slack (output SEG_Q[14]) | 0.325 ns | 0.106 ns |
+| Recovery and removal slack of RST_N | 1.317 and 0.769 ns | 1.926 and 0.385 ns |
+| Printed figure | slack_slow_ns = 0.3250 | slack_fast_ns = 0.1064 |
+
+| Result | Value |
+|---|---|
+| violations | 0 (routing 0, antenna 0, slew, capacitance and fanout 0, KLayout 0) |
+| Die | 124.4 um by 124.4 um, core 7720 um2 |
+| Cells | 206, of which 36 registers, 9 clock buffers and 61 port and repair buffers, 42% of the core |
+
+`doc/decoder_layout.png` shows the routed decoder, with the segment outputs on the top edge, which
+faces the mixers core, and CODE, UPD_CLK and RST_N on the bottom edge.
+
+The planted logic fault `tests/faults/decoder_weight_bits_swapped.patch` swaps the weight-2 and
+weight-4 binary segment bits. On a patched copy of this commit,
+`signoff sim signoff/tauquad.toml decoder --corner tt` printed failures = 128 and missed the row
+decoder_bench, which the `[[fault]]` entry names. The unpatched design prints failures = 0.
+
 ## Use
 
 You need the machine's ngspice, Icarus Verilog, Yosys, Magic, Netgen, KLayout and `signoff`, the
@@ -178,6 +224,8 @@ prints.
 | `make sim` | Runs the stepped bench at tt (`CORNER=ss_cold` for another) and prints the phase of each code |
 | `make test` | Builds the decoder and the layout, runs pytest, runs `signoff run` on `signoff/mixers.toml` and `signoff/tauquad.toml` with `JOBS` jobs, and prints the open items |
 | `make layout` | Draws the mixers core into `build/layout/tauquad_mixers.gds` (`make layout-picture` pictures it) |
+| `make flow` | Runs the decoder through the kit's OpenROAD flow in `build/flow` and prints its slack at both corners and its violations |
+| `make flow-picture` | Pictures the routed decoder into `doc/decoder_layout.png`, and runs the flow first if it has not run |
 | `make extracted` | Extracts the drawn core and reduces it into `build/extracted/tauquad_mixers_merged.spice`, the netlist that the whole-circuit benches simulate |
 | `python3 -m tauquad.state` | Settles the whole circuit at codes 0 and 32 at each corner and at codes 64, 128 and 192 at tt (`settle` bench), writes every node's level into `tb/initial_state*.inc`, then settles the front end alone for its block benches |
 | `make block BENCH=converter_chain CORNER=ss_hot` | Runs one block bench at one corner through `signoff sim` |
@@ -195,6 +243,7 @@ each core.
 | cells/ | One SPICE subcircuit per block, and the top level `tauquad_analog` |
 | layout/ | The Magic script that draws the mixers core, and its picture script |
 | rtl/ | The decoder |
+| flow/ | The decoder's OpenROAD flow configuration, constraints, hooks, bench script and picture script |
 | tb/ | Whole-circuit decks and their fixture, the decoder testbench, block benches in tb/blocks/, the crossed corners in tb/crossed/ |
 | tauquad/ | Phase measurement, bench drivers, the law calculation, the extraction reduction and its coupling report, the set-state generator, the code-source generator, the decoder's gate netlist for ngspice, and the area report |
 | signoff/ | The configurations, the locked limits copy and the open items |
