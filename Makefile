@@ -36,9 +36,30 @@ $(GATES): rtl/decoder.sv tauquad/decoder_power.py
 stimulus:
 	$(PYTHON) -m tauquad.stimulus tb
 
-# Run the stepped bench at one corner and print its phase table
-sim: rtl
-	signoff sim signoff/tauquad.toml steps --corner $(CORNER)
+# Preview the phase of four codes at one corner, following the bench's log while it runs
+# signoff keeps a command bench's output in its log until the run ends, so tail follows that log.
+PREVIEW := build/work/preview_$(CORNER)
+EXTRACTED := build/extracted/tauquad_mixers_merged.spice
+
+sim: rtl $(EXTRACTED)
+	@rm -rf $(PREVIEW) $(PREVIEW).log
+	@mkdir -p build/work
+	@echo "sim: signoff sim signoff/tauquad.toml preview --corner $(CORNER) --out $(PREVIEW)"
+	@signoff sim signoff/tauquad.toml preview --corner $(CORNER) --out $(PREVIEW) > $(PREVIEW).log 2>&1 & run=$$!; \
+	tail --pid=$$run -n +1 -F $(PREVIEW)/spec/preview/$(CORNER)/command.log 2> /dev/null; \
+	wait $$run; status=$$?; \
+	echo "sim: signoff's summary, also in $(PREVIEW).log"; cat $(PREVIEW).log; exit $$status
+
+# Extract the core once when its netlist is missing
+$(EXTRACTED):
+	$(MAKE) extracted
+
+# Generate the datasheet's table of figures and its plots from the last sign-off run and make sim
+# Name the run, for example make datasheet RUN="the clean-clone CI run of 19b7d84"
+.PHONY: datasheet
+datasheet:
+	@test -n "$(RUN)" || (echo 'datasheet: name the run, for example make datasheet RUN="the clean-clone CI run of 19b7d84"'; exit 1)
+	$(PYTHON) -m tauquad.datasheet --run "$(RUN)"
 
 # Run the decoder testbench alone
 decoder:

@@ -694,6 +694,93 @@ BENCHES = {"steps": steps, "sweep": sweep, "settle": settle, "duty": duty, "powe
            "startup": startup}
 
 
+# Preview bench, the first run of make sim
+# Run each code alone from its own set state, one after another, so that the bench reports after
+# each code and takes one core. The decoder selects code 0 until its first update edge at 3 ns, and
+# the window opens 4.3 ns after that edge, as after each code change of the stepped bench. A code
+# whose set state was settled at tt only starts from the code-0 set state at other corners, because
+# from the tt levels its window still drifted by 0.18 deg at ss_hot.
+PREVIEW_CODES = [0, 64, 128, 192]
+PREVIEW_SCHEDULE = dict(slot_ns=8, settle_ns=4, window_delay_ns=4.3)
+PREVIEW_SAVED = ["v(out)", *SUMMING]
+PREVIEW_CPU_S = 70
+PREVIEW_FULL_RUNS = [
+    ("signoff sim signoff/tauquad.toml steps --corner CORNER",
+     "14 stepped codes at one corner, every figure of the stepped bench"),
+    ("signoff sim signoff/tauquad.toml sweep --corner tt", "every eighth code at tt"),
+    ("make test, or signoff run signoff/tauquad.toml", "every row at every corner, the whole sign-off"),
+]
+
+
+def preview_ngspice(deck, folder):
+    """Run ngspice on one deck and return its CPU time, failing on any error that the log reports."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(folder / f"{deck.stem}.log", "w") as handle:
+        code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    accepted, refused, text = reversals((folder / f"{deck.stem}.log").read_text(errors="replace"))
+    for before_time, after_time in accepted:
+        say(f"{deck.name}: co-simulation stepped back from {before_time * 1e9:.5f} to {after_time * 1e9:.5f} ns, "
+            f"where no decoder input changes; accepted")
+    bad = FAILURES.findall(text) + [f"time reversal at {after_time * 1e9:.5f} ns" for _, after_time in refused]
+    if code or bad:
+        raise BenchError(f"ngspice failed on {deck.name} (exit {code}): {' | '.join(bad[:3])}; see {folder}")
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def preview():
+    """Phase of a few codes of the whole circuit, each from its own set state, against the linear law."""
+    from tauquad import state
+
+    folder = run_folder()
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    parts = [stimulus.schedule([code], **PREVIEW_SCHEDULE) for code in PREVIEW_CODES]
+    length_ns = sum(slots[-1].end_ns + 1.0 for slots in parts)
+    stepped = [code for code in PREVIEW_CODES if corner not in state.CODES.get(code, [])]
+
+    # Say what runs before it runs
+    extracted = "tauquad_mixers, extracted" in Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    say(f"whole circuit at {corner}, every block as transistors, "
+        f"the mixers core {'extracted' if extracted else 'as its schematic'} and the decoder in Icarus")
+    say(f"codes {', '.join(map(str, PREVIEW_CODES))}, each run for {parts[0][-1].end_ns + 1.0:g} ns from a set state, "
+        f"{length_ns:g} ns of transient in all, one after another on one core")
+    if stepped:
+        say(f"codes {', '.join(map(str, stepped))} have no set state of their own at {corner}, so they start from the "
+            f"code-0 set state and step at the first update edge")
+    say(f"expect about {PREVIEW_CPU_S} s of CPU, and three times that on a machine three times slower")
+
+    # Simulate and measure each code in turn
+    started, used, results = time.time(), 0.0, []
+    for index, slots in enumerate(parts):
+        name = f"preview_code_{slots[0].code}"
+        start = [stimulus.Slot(**{**vars(slot), "code": 0}) for slot in slots] if slots[0].code in stepped else slots
+        deck = whole_circuit_deck(folder, name, start, PREVIEW_SAVED, sources=stimulus.code_sources(slots))
+        used += preview_ngspice(deck, folder)
+        results.extend(code_phases(slots, read_columns(folder / f"{name}.txt", PREVIEW_SAVED), periods=2))
+        say(f"{index + 1} of {len(parts)} codes done, {used:.0f} s of CPU in {time.time() - started:.0f} s")
+
+    # Compare with the linear law
+    codes = [code for code, _ in results]
+    phases = phase.unwrap(codes, [window.phase_deg for _, window in results])
+    error_values = phase.errors(codes, phases)
+    say("code   phase (deg)   error against the linear law (deg)")
+    for code, value, error in zip(codes, phases, error_values):
+        say(f"{code:4d}   {value:11.3f}   {error:+8.3f}")
+    for code, value in zip(codes, phases):
+        figure(f"phase_code_{code}_deg", value)
+    figure("error_max_deg", phase.largest_error(error_values))
+
+    # Name the runs that give every figure
+    say("this preview gates nothing, and four codes, one a quadrant, give no row's error figure")
+    say("the full runs give every figure:")
+    for command, what in PREVIEW_FULL_RUNS:
+        say(f"  {command}   ({what})")
+
+
+BENCHES["preview"] = preview
+
+
 def main():
     parser = argparse.ArgumentParser(description="Run a Tauquad bench or read its waveforms.")
     parser.add_argument("bench", choices=sorted(BENCHES))

@@ -1,0 +1,4 @@
+* The cells of bench cmfb
+* tauquad_mixers
+.subckt tauquad_mixers a b
+.ends

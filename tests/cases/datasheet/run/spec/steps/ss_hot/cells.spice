@@ -1,0 +1,4 @@
+* The cells of bench steps
+* tauquad_mixers, extracted by the project
+.subckt tauquad_mixers a b
+.ends

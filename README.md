@@ -41,6 +41,8 @@ its slice to the positive input pair.
 
 ## Results
 
+The [Tauquad datasheet](doc/datasheet.rst) gives every figure with its limit, source and run.
+
 Figures come from the clean-clone run of `.ci/run` on commit 19b7d84 with 8 jobs, which runs
 `signoff run signoff/tauquad.toml -j 8` on the whole circuit with the drawn mixers core extracted
 and reduced (`make extracted`), and the blocks around it as schematics. signoff labels these rows
@@ -175,7 +177,8 @@ prints.
 
 | Command | What it does |
 |---|---|
-| `make sim` | Runs the stepped bench at tt (`CORNER=ss_cold` for another) and prints the phase of each code |
+| `make sim` | Runs the preview bench at tt (`CORNER=ss_cold` for another) and prints each code's phase and its error against the linear law. It simulates the whole circuit at codes 0, 64, 128 and 192, each for 12 ns from its own set state, one after another, and took 82 s of CPU (94 s for the whole target) at tt. It gates nothing, and ends by naming the full runs |
+| `make datasheet RUN="the clean-clone CI run of COMMIT"` | Generates the datasheet's table of figures and its plots from the last `signoff run` of both configurations and the last `make sim` |
 | `make test` | Builds the decoder and the layout, runs pytest, runs `signoff run` on `signoff/mixers.toml` and `signoff/tauquad.toml` with `JOBS` jobs, and prints the open items |
 | `make layout` | Draws the mixers core into `build/layout/tauquad_mixers.gds` (`make layout-picture` pictures it) |
 | `make extracted` | Extracts the drawn core and reduces it into `build/extracted/tauquad_mixers_merged.spice`, the netlist that the whole-circuit benches simulate |
