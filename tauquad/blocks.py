@@ -25,12 +25,15 @@ FRONTEND_SAVED = [*TRIANGLES, "v(xdut.sum_p)", "v(xdut.sum_n)", "v(out)",
 
 # Mixers run
 # Sweep each mixer's differential input over 1.15 times the triangle's peak in 16 steps, and
-# solve tighter than the transients, because a weight-1 slice moves the summing node by 1% of
-# its swing and its share is the difference of two sweeps.
+# solve tighter than the transients. A reltol of 1e-6 made every sweep point fall back to gmin
+# and source stepping, which took 50 s a sweep.
 SWEEP_MARGIN = 1.15
 SWEEP_STEPS = 16
-DC_SOLVER = ".option reltol=1e-6 vntol=1e-9 abstol=1e-15"
+DC_SOLVER = ".option reltol=1e-5 vntol=1e-7 abstol=1e-13"
 HARMONICS = 64
+
+# Input devices of a slice and the sign of the array net each drains into
+SLICE_DRAINS = [("plus_p", -1), ("plus_n", +1), ("minus_p", +1), ("minus_n", -1)]
 
 # Converter run
 # Feed each code's summing-node wave for three periods and time the last. Neighbouring codes
@@ -157,11 +160,18 @@ def supply_value():
         raise BlockError("SIGNOFF_VDD is not set to a number; run the model through signoff") from error
 
 
+def slice_vectors(side):
+    """Drain current of each input device of each slice, with the sign of its array net."""
+    return [(k, role, sign, f"@n.xmixers.x{side}{k}.xinput_{role}.nsg13_lv_nmos[ids]")
+            for k in range(18) for role, sign in SLICE_DRAINS]
+
+
 def mixers_deck(folder, triangles, levels):
     """Bias, mixers, summing loads and converter of the top level, with DC inputs.
 
-    Each mixer is swept with every slice steered to the plus pair, then once with each slice
-    turned round, and the summing node's transfer from each input is taken by .ac.
+    Each mixer's input is swept with every slice on its plus pair, then with every slice on its
+    minus pair, and each input device's drain current is kept, so each slice's share in either
+    state comes from two sweeps. The summing node's transfer from each input is taken by .ac.
     """
     vdd = supply_value()
     peak = SWEEP_MARGIN * max(np.max(np.abs(triangles.i)), np.max(np.abs(triangles.q)))
@@ -193,11 +203,14 @@ def mixers_deck(folder, triangles, levels):
              "set wr_singlescale",
              "set wr_vecnames"]
     for side in "iq":
+        vectors = " ".join(vector for *_, vector in slice_vectors(side))
         sweep = f"dc vdiff_{side} {-peak:.6g} {peak + step / 2:.6g} {step:.6g}"
-        lines += [sweep, "let sum = v(sum_p) - v(sum_n)", f"wrdata model_mixers_{side}_base.txt sum"]
-        for k in range(18):
-            lines += [f"alter vseg_{side}{k} dc=0", sweep, "let sum = v(sum_p) - v(sum_n)",
-                      f"wrdata model_mixers_{side}_flip{k}.txt sum", f"alter vseg_{side}{k} dc={vdd:g}"]
+        for state, level in (("plus", vdd), ("minus", 0.0)):
+            lines += [*(f"alter vseg_{side}{k} dc={level:g}" for k in range(18)),
+                      f"save v(sum_p) v(sum_n) {vectors}", sweep, "let sum = v(sum_p) - v(sum_n)",
+                      f"wrdata model_mixers_{side}_{state}.txt sum {vectors}"]
+        lines += [f"alter vseg_{side}{k} dc={vdd:g}" for k in range(18)]
+    lines += ["save v(sum_p) v(sum_n)"]
     for side in "iq":
         other = "q" if side == "i" else "i"
         lines += [f"alter vdiff_{side} ac=1", f"alter vdiff_{other} ac=0",
@@ -212,19 +225,30 @@ def mixers_deck(folder, triangles, levels):
     return deck
 
 
+def slice_currents(table, side):
+    """Each slice's current into ARRAY_P less ARRAY_N along a sweep."""
+    currents = np.zeros((18, table["sum"].size))
+    for k, _, sign, vector in slice_vectors(side):
+        if vector not in table:
+            raise BlockError(f"the {side} mixer's sweep has no column {vector}")
+        currents[k] += sign * table[vector]
+    return currents
+
+
 def mixers_result(folder, log_text):
     """Slice tables of both mixers and the summing node's response."""
     tables = {}
     for side in "iq":
-        base = read_table(folder / f"model_mixers_{side}_base.txt", ["sum"])
-        sweep = base[next(iter(base))]
-        flips = [read_table(folder / f"model_mixers_{side}_flip{k}.txt", ["sum"])["sum"] for k in range(18)]
-        if any(flip.size != sweep.size for flip in flips):
-            raise BlockError(f"the {side} mixer's sweeps differ in length")
+        plus = read_table(folder / f"model_mixers_{side}_plus.txt", ["sum"])
+        minus = read_table(folder / f"model_mixers_{side}_minus.txt", ["sum"])
+        sweep = plus[next(iter(plus))]
+        if minus["sum"].size != sweep.size or not np.allclose(minus[next(iter(minus))], sweep):
+            raise BlockError(f"the {side} mixer's two sweeps differ")
         response = read_table(folder / f"model_mixers_{side}_ac.txt", ["sum_real", "sum_imaginary"])
         if response["sum_real"].size != HARMONICS:
             raise BlockError(f"the {side} mixer's .ac has {response['sum_real'].size} points, not {HARMONICS}")
-        tables[side] = model.MixerTable(sweep=sweep, base=base["sum"], flips=np.array(flips),
+        tables[side] = model.MixerTable(sweep=sweep, level=plus["sum"], plus=slice_currents(plus, side),
+                                        minus=slice_currents(minus, side),
                                         response=response["sum_real"] + 1j * response["sum_imaginary"])
     match = re.search(r"^summing_level = (\S+)$", log_text, re.M)
     if not match:
@@ -233,10 +257,6 @@ def mixers_result(folder, log_text):
 
 
 # Converter
-
-def converter_codes():
-    return list(CONVERTER_POSITIONS)
-
 
 def pwl(name, node, times, values):
     points = " ".join(f"{t * 1e9:.5f}n {v:.6g}" for t, v in zip(times, values))

@@ -227,45 +227,54 @@ class Triangles:
 
 @dataclass
 class MixerTable:
-    """One mixer's summing-node transfer from DC sweeps, and its .ac response.
+    """One mixer's slices from DC sweeps, and the summing node's .ac response.
 
-    base is the summing node's differential level over the sweep with every slice on its plus
-    pair. Each row of flips is the same sweep with one slice turned to its minus pair, so the
-    row less the base is that slice's own share, with its own current and pair offsets.
-    response is the summing node's .ac transfer at 1 to 64 GHz.
+    plus and minus hold each slice's current into ARRAY_P less ARRAY_N along the sweep, with the
+    slice on its plus and on its minus pair, so each carries the slice's own current and pair
+    offset. level is the summing node's differential level along the sweep with every slice on
+    its plus pair, and response its .ac transfer at 1 to 64 GHz.
     """
     sweep: np.ndarray
-    base: np.ndarray
-    flips: np.ndarray
+    level: np.ndarray
+    plus: np.ndarray
+    minus: np.ndarray
     response: np.ndarray
 
     def check(self):
         sweep = finite("the sweep", self.sweep)
         if sweep.ndim != 1 or sweep.size < FIT_DEGREE + 2 or np.any(np.diff(sweep) <= 0):
             raise ModelError("the sweep is too short or does not rise")
-        if finite("the base sweep", self.base).shape != sweep.shape:
-            raise ModelError("the base sweep and its inputs differ in length")
-        if finite("the slice sweeps", self.flips).shape != (len(SLICE_WEIGHTS), sweep.size):
-            raise ModelError(f"expected {len(SLICE_WEIGHTS)} slice sweeps of {sweep.size} points")
+        if finite("the summing level", self.level).shape != sweep.shape:
+            raise ModelError("the summing level and the sweep differ in length")
+        for name in ("plus", "minus"):
+            if finite(f"the {name} slice currents", getattr(self, name)).shape != (len(SLICE_WEIGHTS), sweep.size):
+                raise ModelError(f"expected {len(SLICE_WEIGHTS)} {name} slice currents of {sweep.size} points")
         if finite("the .ac response", self.response).ndim != 1 or self.response.size < 2:
             raise ModelError("the .ac response needs the harmonics from 1 GHz")
 
     def fit(self, curve):
         return np.polynomial.Polynomial.fit(self.sweep, curve, FIT_DEGREE)
 
+    def transresistance(self):
+        """Summing node's volts per ampere of slice current, from the sweep with every slice on plus."""
+        slope, _ = np.polyfit(self.plus.sum(axis=0), self.level, 1)
+        if not slope != 0:
+            raise ModelError("the summing node does not follow the slice currents")
+        return slope
+
     def shares(self, wave):
-        """Base level and each slice's share along an input wave."""
+        """Each slice's current along an input wave, on its plus and on its minus pair."""
         if np.max(np.abs(wave)) > np.max(np.abs(self.sweep)) * 1.0001:
             raise ModelError("the triangle runs outside the mixers' sweep")
-        base = self.fit(self.base)(wave)
-        shares = np.array([self.fit(flip - self.base)(wave) for flip in self.flips])
-        return base, shares
+        plus = np.array([self.fit(current)(wave) for current in self.plus])
+        minus = np.array([self.fit(current)(wave) for current in self.minus])
+        return plus, minus
 
     def shaping(self):
         """Summing node's response at each harmonic, against its DC gain."""
-        gain = self.fit(self.base).deriv()(0.0)
-        if not gain > 0:
-            raise ModelError("the base sweep does not rise through zero input")
+        gain = self.fit(self.level).deriv()(0.0)
+        if not abs(gain) > 0:
+            raise ModelError("the summing level does not move with the input")
         return self.response / gain
 
 
@@ -291,23 +300,22 @@ def summing_waves(triangles, mixer_i, mixer_q, codes=CODES):
     triangles.check()
     mixer_i.check()
     mixer_q.check()
-    base_i, shares_i = mixer_i.shares(triangles.i)
-    base_q, shares_q = mixer_q.shares(triangles.q)
-    shaping_i, shaping_q = mixer_i.shaping(), mixer_q.shaping()
+    parts = []
+    for wave, mixer in ((triangles.i, mixer_i), (triangles.q, mixer_q)):
+        plus, minus = mixer.shares(wave)
+        parts.append((plus, minus, mixer.transresistance(), mixer.shaping()))
     waves = {}
     for code in codes:
-        bits_i, bits_q = segment_bits(code)
-
-        # Add the share of each slice turned to its minus pair
-        level_i = base_i + (1 - np.array(bits_i)) @ shares_i
-        level_q = base_q + (1 - np.array(bits_q)) @ shares_q
-
-        # Filter each by the summing node, keeping harmonics up to the .ac's last
         spectrum = np.zeros(SAMPLES // 2 + 1, dtype=complex)
-        for level, shaping in ((level_i, shaping_i), (level_q, shaping_q)):
+        for bits, (plus, minus, transresistance, shaping) in zip(segment_bits(code), parts):
+            # Sum each slice on the pair its bit selects
+            bits = np.array(bits)
+            level = transresistance * (bits @ plus + (1 - bits) @ minus)
+
+            # Filter by the summing node, keeping harmonics up to the .ac's last
             harmonics = np.fft.rfft(level)
-            spectrum[0] += harmonics[0]
             count = min(shaping.size, spectrum.size - 1)
+            spectrum[0] += harmonics[0]
             spectrum[1:count + 1] += harmonics[1:count + 1] * shaping[:count]
         waves[code] = np.fft.irfft(spectrum, SAMPLES)
     return waves
