@@ -1780,3 +1780,132 @@ synthetic case reads 130 ns (``tests/test_bench.py``). On the whole circuit the 
 62.2, 74.4, 143.4 and 48.6 ns to 61.2, 72.9, 145.9 and 40.6 ns at tt, ss_cold, ss_hot and
 ff_cold, with the rewired core in the same run, so the change of the rule and the change of the
 core were not run apart.
+
+Jitter estimate
+---------------
+
+The jitter bench estimates the rms jitter of the rising edge of OUT at code 32 from .noise of the
+mixers and converter. ngspice has no periodic noise analysis and its devices are silent in
+transient, so the figure is the noise of one frozen crossing divided by the slope of a noiseless
+transient at the same corner. It is an estimate, and the bench says so wherever it prints it.
+
+The deck holds the top level and a second copy of the bias, the extracted mixers core, the summing
+loads, the converter and the output load (four sg13g2_buf_16 on their own supply and 20 fF). The
+top level runs 4 ns from the code-32 set state. From it the bench takes the slope of the inverter
+outputs at their crossing before the last rising edge of OUT, and the four mixer input levels at
+the summing node's crossing of the same edge. These levels are not the ideal weighted balance
+(I stands at about +50 mV and Q at about -14 mV differential), because the summing node lags the
+inputs. The copy's inputs are then held at those levels through silent 200 ohm sources, the top
+level's supply is switched off, and .noise runs at the copy's operating point. The converter's
+input coupling and the inverters' feedback resistors hold the copy's amplifier and inverters
+balanced with no loop around them, and the bench refuses a copy whose inverter outputs sit more
+than 1 mV apart.
+
+The noise and the slope are both taken at the inverter outputs. A probe of the tt run, with the
+noise taken at four nodes of the same copy and each divided by the slope at that node in the same
+transient, shows how far the ratio moves along the chain.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node (probe of the jitter bench at tt, extracted core)
+     - Noise over slope (fs)
+   * - summing node
+     - 1187
+   * - inverter inputs
+     - 1662
+   * - inverter outputs (the bench's figure)
+     - 971
+   * - drive latch
+     - 681
+
+Each stage filters the noise more than the ramp, so the ratio keeps falling after the inverters.
+The drive latch and the driver switch from rail to rail by the time they cross, though, so the
+gain of their frozen balance says nothing about their edge. The inverters are still nearly linear
+where their outputs cross. In a second probe at tt their inputs stand 84 mV apart at that instant,
+and the noise density at their outputs is about 17 times that at their inputs near 1 GHz, against
+a ratio of 14 between the transient slopes. The own noise of the drive latch, the driver and the
+load buffers adds 45 fs at the drive latch's 17.7 mV/ps in the first probe, and the figure leaves
+it out.
+
+The noise is integrated from 1 MHz to 20 GHz, the whole band that the chain passes, since any
+frequency in it moves the edge whose crossing samples it. The input couplings block the summing
+node below 10 MHz, which holds under 0.02% of the noise power, and the stages pass little above
+5 GHz, which holds 1.0 to 6.3%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (jitter bench, extracted core, commit 308937a)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - rms_fs, an estimate (stretch limit 300 fs)
+     - 971
+     - 769
+     - 1238
+     - 913
+   * - noise at the inverter outputs (uV rms)
+     - 9534
+     - 8696
+     - 8432
+     - 8912
+   * - slope at the inverter outputs (mV/ps)
+     - 9.82
+     - 11.31
+     - 6.81
+     - 9.76
+   * - slope at the summing node (mV/ps)
+     - 0.398
+     - 0.400
+     - 0.299
+     - 0.440
+   * - mixers' share of the noise power (%)
+     - 43.8
+     - 47.6
+     - 38.7
+     - 44.6
+   * - summing loads' share (%)
+     - 18.6
+     - 19.4
+     - 18.6
+     - 17.8
+   * - converter's share (%)
+     - 37.6
+     - 33.0
+     - 42.8
+     - 37.6
+   * - the kit's resistors' share (%)
+     - 30.9
+     - 30.8
+     - 32.4
+     - 30.4
+   * - CPU and wall time of the run (s)
+     - 25.7, 25.1
+     - 25.7, 25.0
+     - 24.2, 23.7
+     - 28.3, 27.5
+
+The mixers' input pairs give 33 to 43% of the noise power and their cascodes 4 to 7%. The
+converter's first pair gives 16 to 20% and its first-stage loads and degeneration resistor 9 to
+10%. The bias adds under 0.001%, because its noise reaches both sides alike. The estimate misses
+300 fs at every corner because the summing node crosses at only 0.30 to 0.44 mV/ps while it
+carries about 5.5 nV per root hertz differential over some 5 GHz, so the summing node alone gives
+1.2 ps at tt. The row is a stretch row and gates nothing.
+
+The kit's resistors are compiled r3_cmc devices, and the bench checks that they add noise. ngspice's
+noise summary lists each resistor's body, contact, flicker and shot sources, and the post script
+adds them into the resistor share above. It refuses a run whose resistors add nothing. A pytest
+case runs one rppd or rsil alone and holds its noise to 4kTR within 3%. It read 288.3 ohm at 27 C,
+19.84 kohm at -10 C, 289.7 ohm at 105 C and a 41.6 ohm rsil, each within 0.1% of 4kTR. ngspice
+writes a wrong total for each compiled device (at tt one summing load's total reads 4.4e-5 V^2
+against 8.4e-6 V^2 from its components and 9.1e-5 V^2 at the output), so the post script adds
+the components and refuses a summary whose components do not add up to the output total. No source read negative at any corner.
+The design uses only sg13_lv MOS, so the kit's negative thermal noise of a fully-on 5 V device
+cannot arise.
+
+The estimate leaves out the integrators' and the divider's own noise (the 16 kohm bias resistors
+at the mixer inputs, the timing noise of the triangles), the stages after the decision, the other
+codes and the falling edge, and any change of the noise along the triangle, since the operating
+point is frozen at the crossing.

@@ -78,7 +78,7 @@ The stepped bench also prints the converter figures of the plan, from the same r
 | inverter_slope_mv_per_ps | printed | 0.68 | 1.65 | 0.68 | 0.43 |
 | inverter_delay_ps | at most 80 | 134 | 160 | 171 | 118 |
 
-The stretch rows linearity_stretch and jitter have no bench yet. Block figures at the design
+The stretch row linearity_stretch has no bench yet. Block figures at the design
 corners are printed as stretch rows of the same run, and gate nothing. Each block bench simulates
 the extracted mixers core and the other blocks it needs as schematics. The front-end benches
 (frontend_supply, frontend_settle, frontend_startup, bias_headroom) simulate the top level itself
@@ -105,6 +105,28 @@ transient of the extracted core read 4.70 ps with no supply sine at all. The old
 fixture moved the figure by 0.3 ps or less (design notes, Front-end fixture). The core now wires
 both inputs of each pair alike, the reduction keeps every coupling to VDD, and the window opens
 7.3 ns after the code change, as in the whole circuit's supply bench.
+
+The jitter bench estimates the rms jitter of the rising edge of OUT at code 32. It runs the top
+level for 4 ns from the code-32 set state, takes the slope of the converter's inverter outputs
+where they cross and the mixers' input levels where the summing node crosses, and then runs .noise
+of a second copy of the bias, the extracted mixers core, the summing loads, the converter and the
+output load with its inputs held at those levels. It divides the rms noise at the inverter outputs,
+from 1 MHz to 20 GHz, by their slope. The figure is an estimate, because ngspice has no periodic
+noise analysis and its devices are silent in transient, and the bench prints it as one. It leaves
+out the integrators' and the divider's own noise. A post script checks that no noise source is
+negative and prints each block's share, and the kit's resistors' share shows that they add noise.
+The figures come from `signoff sim signoff/tauquad.toml jitter` at each corner on commit 308937a,
+one run at a time, not from a CI run. The stretch row gates nothing. Design notes, Jitter estimate,
+gives the reasons and the parts left out.
+
+| Figure of the jitter bench, extracted core | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| rms_fs, an estimate | at most 300 fs (stretch) | 971 | 769 | 1238 | 913 |
+| noise_uv, at the inverter outputs | | 9534 | 8696 | 8432 | 8912 |
+| slope_mv_per_ps, at the inverter outputs | | 9.82 | 11.31 | 6.81 | 9.76 |
+| summing_slope_mv_per_ps | | 0.398 | 0.400 | 0.299 | 0.440 |
+| resistor_share_pct, the kit's resistors | | 30.9 | 30.8 | 32.4 | 30.4 |
+| CPU and wall time of the run | | 26 s, 25 s | 26 s, 25 s | 24 s, 24 s | 28 s, 28 s |
 
 The drawn mixers core, from `signoff run signoff/mixers.toml` in the same run (SIGNOFF PASS):
 
@@ -160,6 +182,7 @@ whose supply runs took 231 to 266 s of CPU against 101 to 119 s here.
 | summing_node, mixers_operating_point | .op and .ac | at most the wall time | under 4 s | ss_cold, ss_hot |
 | decoder | Icarus | at most the wall time | about 1 s | once |
 | mixers_core (signoff/mixers.toml, beside the rest) | extracted core | at most the wall time | 76 to 271 s | 4 corners |
+| jitter (run alone with `signoff sim` on commit 308937a, not in this CI run) | 4 ns of the top level, then .noise of a copy | 24 to 28 s | 24 to 28 s | 4 corners |
 
 signoff starts runs in the order of the specification's rows, so the four stepped runs start
 first and the start-up runs near the middle. The deck benches print no CPU time. Each runs one
