@@ -9,7 +9,7 @@ GATES := build/decoder/decoder_gates.spice
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all rtl decoder-netlist stimulus sim test decoder block crossed area clean
+.PHONY: all rtl decoder-netlist stimulus sim test decoder block crossed mismatch-agreement area clean
 
 all: rtl
 
@@ -68,6 +68,10 @@ decoder:
 # Run one block bench at one corner, for example make block BENCH=converter_chain CORNER=ss_hot
 block:
 	signoff sim signoff/tauquad.toml $(BENCH) --corner $(CORNER) --out build/work/$(BENCH)_$(CORNER)
+
+# Run the stepped bench with eight mismatch samples at tt, outside CI, for the model's agreement under mismatch
+mismatch-agreement: rtl
+	signoff sim signoff/tauquad.toml steps --corner tt --samples 8 -j $(JOBS) --out build/work/mismatch_agreement
 
 # Run each block's shortest bench at the crossed corners, outside CI
 CROSSED_BENCHES ?= cmfb bias_headroom mixers_operating_point summing_node converter_chain

@@ -403,6 +403,18 @@ def steps_figures(results, node_phases, last_part_length):
     return figures, listed, node_errors, chain_errors
 
 
+def model_gap(measured, predicted, codes=STEPS_MONOTONIC):
+    """Largest gap between measured and predicted phase over the codes, after one common offset."""
+    missing = [code for code in codes if code not in measured or code not in predicted]
+    if missing:
+        raise BenchError(f"no measured or predicted phase at codes {missing}")
+    gaps = [measured[code] - predicted[code] for code in codes]
+    if not all(math.isfinite(gap) for gap in gaps):
+        raise BenchError("a measured or predicted phase is not a number")
+    gaps = around(gaps, gaps[0])
+    return phase.largest_error([gap - float(np.mean(gaps)) for gap in gaps])
+
+
 def steps():
     parts = simulate("steps", STEPS_SAVED)
     results, node_phases = [], []
@@ -424,6 +436,16 @@ def steps():
                                           for slot in slots[1:]))
     figure("inverter_offset_wander_mv", max(offset_wander(columns, slot) for slots, columns in parts
                                             for slot in slots[1:]))
+
+    # Run the error model at this corner, without mismatch, and compare
+    model_parts, _ = error_model(run_folder())
+    codes, _, predicted = model.predict(*model_parts)
+    predicted = dict(zip(codes, predicted))
+    measured = {code: figures[f"phase_code_{code}_deg"] for code in STEPS_MONOTONIC}
+    for code in STEPS_MONOTONIC:
+        say(f"code {code:3d}: transistors {measured[code]:8.3f} deg, model {predicted[code]:8.3f} deg")
+    figure("model_error_max_deg", phase.largest_error(phase.errors(codes, list(predicted.values()))))
+    figure("model_gap_deg", model_gap(measured, predicted))
 
 
 def sweep():
@@ -705,11 +727,11 @@ def error_model(folder):
     The front end runs first, since the mixers are swept about the triangles' levels, and the
     converter last, since it is fed the summing-node waves that the model forms from both.
     """
-    say("model: front end, 22 ns of the top level at code 32 from the set state")
+    say(f"front end, {blocks.FRONTEND_SETTLE_NS + blocks.FRONTEND_KEPT_NS:g} ns of the top level at code 32 from the set state")
     run_ngspice([blocks.frontend_deck(folder)], folder)
     triangles, levels = blocks.frontend_result(folder)
 
-    say("model: mixers, DC sweeps of each slice and .ac of the summing node")
+    say("mixers, DC sweeps of each slice and .ac of the summing node")
     run_ngspice([blocks.mixers_deck(folder, triangles, levels)], folder)
     mixer_i, mixer_q, level = blocks.mixers_result(folder, (folder / "model_mixers.log").read_text())
 
@@ -717,7 +739,7 @@ def error_model(folder):
     positions = blocks.CONVERTER_POSITIONS
     waves = model.summing_waves(triangles, mixer_i, mixer_q, positions)
     ordered = [waves[position] for position in positions]
-    say(f"model: converter behind {len(positions)} summing-node waves, and at code 32 at two supplies")
+    say(f"converter behind {len(positions)} summing-node waves, and at code 32 at two supplies")
     decks = [blocks.converter_deck(folder, ordered, level),
              blocks.converter_deck(folder, [waves[32]], level, name="model_converter_low"),
              blocks.converter_deck(folder, [waves[32]], level, supply=f"{{vdd+{blocks.SUPPLY_STEP}}}",
@@ -741,7 +763,7 @@ def model_bench():
     """Phase of all 256 codes from the model, with the sample's mismatch where signoff gives one."""
     folder = run_folder()
     sample = os.environ.get("SIGNOFF_SEED")
-    say(f"model: corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
+    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, "
         f"{'seed ' + sample if sample else 'no mismatch'}")
     parts, figures = error_model(folder)
     codes, at_node, at_output = model.predict(*parts)
@@ -757,7 +779,7 @@ def model_bench():
     for name, value in figures.items():
         figure(name, value)
     worst = int(np.argmax(np.abs(errors)))
-    say(f"model: worst code {codes[worst]}, {errors[worst]:+.3f} deg")
+    say(f"worst code {codes[worst]}, {errors[worst]:+.3f} deg")
     figure("sum_error_max_deg", phase.largest_error(node_errors))
     figure("chain_error_max_deg", phase.largest_error(chain))
     figure("error_max_deg", phase.largest_error(errors))

@@ -13,11 +13,13 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "cells" / "tauquad_analog.spice"
 
 # Front-end run
-# Settle 20 ns from the whole circuit's set state at code 32, as every bench does, then keep
-# two periods. The set state carries no mismatch, so the sample's own offsets settle here.
+# Settle 12 ns from the whole circuit's set state at code 32, then keep one period. The set
+# state carries no mismatch. A sample's triangle amplitudes and quadrature follow at once, and
+# its differential offsets settle through the integrators' leak of 10 to 15 ns, whose part still
+# to come acts on the phase only through the compression of the mixer pairs.
 FRONTEND_CODE = 32
-FRONTEND_SETTLE_NS = 20.0
-FRONTEND_KEPT_NS = 2.0
+FRONTEND_SETTLE_NS = 12.0
+FRONTEND_KEPT_NS = 1.0
 TRIANGLES = ("v(xdut.triangle_i_p)", "v(xdut.triangle_i_n)", "v(xdut.triangle_q_p)", "v(xdut.triangle_q_n)")
 BIAS_OUTPUTS = ("ib_divider", "ib_integrator_i", "ib_integrator_q", "ib_converter")
 FRONTEND_SAVED = [*TRIANGLES, "v(xdut.sum_p)", "v(xdut.sum_n)", "v(out)",
@@ -103,7 +105,7 @@ def frontend_deck(folder):
              "set wr_singlescale",
              "set wr_vecnames",
              f"save {' '.join(FRONTEND_SAVED)}",
-             f"tran 2p {stop:g}n {FRONTEND_SETTLE_NS - 1:g}n 10p",
+             f"tran 2p {stop:g}n {FRONTEND_SETTLE_NS - 0.2:g}n 10p",
              f"wrdata model_frontend.txt {' '.join(FRONTEND_SAVED)}",
              ".endc",
              ".end"]
@@ -258,17 +260,24 @@ def mixers_result(folder, log_text):
 
 # Converter
 
-def pwl(name, node, times, values):
-    points = " ".join(f"{t * 1e9:.5f}n {v:.6g}" for t, v in zip(times, values))
-    wrapped = re.sub(r"((?:\S+ \S+ ){8})", "\\1\n+ ", points)
-    return f"{name} {node} 0 pwl({wrapped})"
+def behavioural_pwl(name, node, times, values):
+    """A B-source that follows the points in time.
+
+    A B-source is used in place of a PWL voltage source, because ngspice sets a breakpoint at
+    every corner of a PWL source and cuts its step after each, which made the converter run four
+    times slower for the same lags within 0.1 deg.
+    """
+    pairs = [f"{t:.6e}, {v:.6g}" for t, v in zip(times, values)]
+    rows = [", ".join(pairs[k:k + 6]) for k in range(0, len(pairs), 6)]
+    return f"{name} {node} 0 v = pwl(time, " + ",\n+ ".join(rows) + ")"
 
 
 def converter_deck(folder, waves, level, supply="{vdd}", name="model_converter"):
     """Bias and converter of the top level behind each code's summing-node wave.
 
     Ideal sources stand in for the summing node, which the model forms from the mixers run. They
-    drive the converter's inputs directly, so the converter's kick-back into the node is left out.
+    drive the converter's inputs directly, so the converter's kick-back into the node is left out,
+    and the bias block's other outputs are held at fixed levels.
     """
     period_points = CONVERTER_POINTS
     times, values = [], []
@@ -278,6 +287,9 @@ def converter_deck(folder, waves, level, supply="{vdd}", name="model_converter")
             start = (slot * CONVERTER_PERIODS + period) * model.PERIOD
             times.extend(start + np.arange(period_points) * model.PERIOD / period_points)
             values.extend(coarse)
+    # Close the last period on the first point of its wave
+    times.append(len(waves) * CONVERTER_PERIODS * model.PERIOD)
+    values.append(coarse[0])
     times = np.array(times) + model.PERIOD / period_points
     values = np.array(values)
 
@@ -295,7 +307,7 @@ def converter_deck(folder, waves, level, supply="{vdd}", name="model_converter")
              "vhold_ib_integrator_i ib_integrator_i 0 0.8",
              "vhold_ib_integrator_q ib_integrator_q 0 0.8",
              f"vlevel sum_level 0 {level:.6g}",
-             pwl("vwave", "wave", times, values),
+             behavioural_pwl("bwave", "wave", times, values),
              "esum_p sum_p sum_level wave 0 0.5",
              "esum_n sum_n sum_level wave 0 -0.5",
              *top_level_lines(["Xbias", "Xconverter"]),
@@ -323,6 +335,8 @@ def converter_result(folder, count, name="model_converter"):
     phases, duties = [], []
     for slot in range(count):
         start = (slot * CONVERTER_PERIODS + CONVERTER_PERIODS - 1) * model.PERIOD + model.PERIOD / CONVERTER_POINTS
+        if time[-1] < start + model.PERIOD - 1e-13:
+            raise BlockError(f"the converter run ends before the last period of slot {slot + 1}")
         inside = (time >= start - 20e-12) & (time <= start + model.PERIOD + 20e-12)
         wave = np.interp(start + model.time_grid(), time[inside], out[inside]) - threshold
         phases.append(model.fundamental_phase(model.time_grid(), wave))

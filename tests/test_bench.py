@@ -312,3 +312,47 @@ def test_cut_waveform_file_is_refused(tmp_path):
     path.write_text("time v(out)\n0 0.1\n1e-12 0.2\n")
     with pytest.raises(bench.BenchError, match="too few rows"):
         bench.read_columns(path, ["v(out)"])
+
+
+# Agreement of model and transistors
+
+MONOTONIC = bench.STEPS_MONOTONIC
+
+
+def test_model_gap_known_answer():
+    # A common offset of 30 deg goes, and one code 1.2 deg away gives the gap less the mean
+    predicted = {code: 1.406 * code for code in MONOTONIC}
+    measured = {code: value + 30.0 for code, value in predicted.items()}
+    assert bench.model_gap(measured, predicted) < 1e-9
+    measured[48] += 1.2
+    assert abs(bench.model_gap(measured, predicted) - 1.2 * (1 - 1 / len(MONOTONIC))) < 1e-9
+
+
+@pytest.mark.parametrize("first, second", [(0.9, -0.4), (-0.4, 0.9), (-0.9, 0.4), (0.4, -0.9)])
+def test_model_gap_picks_the_worst_either_sign(first, second):
+    predicted = {code: 1.406 * code for code in MONOTONIC}
+    measured = dict(predicted)
+    measured[16] += first
+    measured[64] += second
+    mean = (first + second) / len(MONOTONIC)
+    expected = max(abs(first - mean), abs(second - mean))
+    assert abs(bench.model_gap(measured, predicted) - expected) < 1e-9
+
+
+def test_model_gap_across_a_turn():
+    # A model phase a whole turn away is the same phase
+    predicted = {code: 1.406 * code for code in MONOTONIC}
+    measured = {code: value + (360.0 if code > 60 else 0.0) for code, value in predicted.items()}
+    assert bench.model_gap(measured, predicted) < 1e-9
+
+
+def test_model_gap_missing_or_garbled_is_refused():
+    predicted = {code: 1.406 * code for code in MONOTONIC}
+    measured = dict(predicted)
+    del measured[62]
+    with pytest.raises(bench.BenchError, match="62"):
+        bench.model_gap(measured, predicted)
+    measured = dict(predicted)
+    measured[80] = math.nan
+    with pytest.raises(bench.BenchError, match="not a number"):
+        bench.model_gap(measured, predicted)
