@@ -1941,3 +1941,108 @@ The estimate leaves out the integrators' and the divider's own noise (the 16 koh
 at the mixer inputs, the timing noise of the triangles), the stages after the decision, the other
 codes and the falling edge, and any change of the noise along the triangle, since the operating
 point is frozen at the crossing.
+
+Error model
+-----------
+
+The model bench takes its parts from three block runs at the corner and sample that signoff
+gives (README, Error model). Four failures were met while it was built.
+
+- The first mixers run swept each mixer once with every slice on its plus pair and once with
+  each slice turned round, 38 sweeps, and took each slice's share as a difference of two sweeps.
+  At reltol 1e-6 and vntol 1e-9 every sweep point fell back to gmin and source stepping, and one
+  sweep took about 50 s. The run now keeps the drain current of every input device, so two
+  sweeps a mixer (every slice on its plus pair, then on its minus pair) give each slice's current
+  in either state, and reltol 1e-5 with vntol 1e-7 solves them without stepping. The mixers run
+  fell from over 10 minutes to 9 s at tt.
+- The converter was first fed by a PWL source of 100 points a period. ngspice sets a breakpoint
+  at every PWL corner and cuts its step after each, and the run of 20 codes took 47 s. A
+  B-source that follows the same points with pwl(time, ...) sets no breakpoint, took 11.5 s, and
+  moved every lag by the same 0.08 deg. With 40 PWL points a period the run took 23 s and the
+  lags moved by up to 0.1 deg, and with two periods a slot instead of three the first slot's lag
+  moved by 1 deg.
+- The converter run first stopped on the last point of its last period, one point short of the
+  period's end, so the last slot's window was cut. The run now closes its last period on the
+  first point of the wave, and the reading refuses a run that ends before its last window.
+- A thermometer slice drawn at weight 1 would move the model through the mixers run, but the
+  mixers core simulates as its extraction, which must match the schematic. A slip in the
+  schematic alone breaks that match before any row runs, so it would not be caught by the model.
+  The planted circuit fault of the model is therefore in the top level, which the front-end run
+  reads: SET2 and SET3 exchanged on the Q integrator's instance. On a patched copy of commit
+  577d83b, `signoff sim signoff/tauquad.toml model --corner tt --samples 0` gave a Q triangle
+  of 33.5 mV peak against 61.5 mV for I, a quadrature error of 6.6 deg and error_max_deg of
+  15.2 deg against 4 deg.
+
+The front-end run settles 12 ns from the code-32 set state and keeps one period. With the first
+20 ns the run took 41 s of CPU at tt, against 26 s now. Without mismatch the shorter settle moved
+the quadrature error from 0.17 to 0.26 deg and error_max_deg from 2.530 to 2.531 deg (model at
+tt, before and after the change).
+
+One model run at tt took 50 s of ngspice CPU (front end 26 s, mixers 9 s, the three converter
+runs 15 s), and the model's own arithmetic well under 1 s. Without mismatch at tt it predicts
+2.53 deg (summing node 0.76 deg, chain 2.15 deg), against 2.47 deg on the stepped codes and
+2.52 deg on every eighth code of the transistors in the clean-clone CI run of 19b7d84. In the
+stepped bench at ss_hot (`signoff sim signoff/tauquad.toml steps --corner ss_hot`), the model
+and the transistors agreed within 0.83 deg over the nine monotonic codes after one common
+offset, against 1.5 deg.
+
+Model and transistors under mismatch
+------------------------------------
+
+`make mismatch-agreement` ran the stepped bench at tt with eight mismatch samples beside the
+nominal run, outside CI, on commit 577d83b with the model's reading of its own closing period
+(`signoff sim signoff/tauquad.toml steps --corner tt --samples 8 -j 8`, extracted core). Each
+run's model takes the same seed through its own block runs. The gap between model and
+transistors over the nine monotonic codes, after one common offset, stayed within 0.58 deg in
+every sample, against the 1.5 deg that the agreement row allows without mismatch, so the
+comparison is met.
+
+.. list-table:: Stepped bench at tt with mismatch
+   :header-rows: 1
+
+   * - Sample
+     - Transistors, error over the stepped codes (deg)
+     - Model, error over 256 codes (deg)
+     - Gap over the nine monotonic codes (deg)
+   * - none
+     - 2.47
+     - 2.53
+     - 0.44
+   * - 1
+     - 2.36
+     - 2.70
+     - 0.35
+   * - 2
+     - 2.49
+     - 2.69
+     - 0.41
+   * - 3
+     - 2.74
+     - 2.63
+     - 0.46
+   * - 4
+     - 2.62
+     - 2.70
+     - 0.40
+   * - 5
+     - 2.44
+     - 2.75
+     - 0.41
+   * - 6
+     - 2.73
+     - 2.50
+     - 0.51
+   * - 7
+     - 2.64
+     - 2.61
+     - 0.38
+   * - 8
+     - 3.21
+     - 2.97
+     - 0.58
+
+ngspice draws a device's mismatch in the order in which it reads the devices, and the model's
+block runs hold other devices around the blocks than the whole-circuit run does. Whether each
+device of a sample gets the same draw in both was not checked, so the comparison holds sample by
+sample only as far as the draws agree. The runs shared the 8 cores with up to 18 ngspice
+processes and took about 350 s of CPU each, of which the model's block runs were about 25 s.

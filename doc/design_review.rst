@@ -23,15 +23,16 @@ marked open has no covering run yet, and its row stands in ``signoff/pending``.
      - Serious
      - A common-gate cascode on each side isolates the array drains. The node and the converter
        front end must settle within 40 ps at ss_hot.
-     - ``make block BENCH=summing_node CORNER=ss_hot`` (block run, recorded in the design notes). The agreement row and the
-       model test with a 100 ps pole are open.
+     - ``make block BENCH=summing_node CORNER=ss_hot`` (block run, recorded in the design notes),
+       the agreement row (steps.model_gap_deg) at every corner, and the 100 ps pole test of
+       ``tests/test_model.py``.
    * - R2
      - Common-mode feedback leaves the integrator's differential level free, so PMOS mismatch puts
        about 25 mV of offset on the triangle and moves the duty cycle by 12 points.
      - Serious
      - The triangle reaches the mixers through series cap_cmim, and the mixer inputs sit at
        VCM_REF through rppd.
-     - duty_mismatch (8 seeds at tt). The model's mismatch samples are open.
+     - duty_mismatch (8 seeds at tt), and the linearity row (model, 8 seeds at every corner).
    * - R3
      - Two CMOS stages and an inverter threshold that follows VDD/2 move the edges by 5.3 to 8.6 ps
        under the supply sine, over the 5 ps limit.
@@ -65,13 +66,14 @@ marked open has no covering run yet, and its row stands in ``signoff/pending``.
      - A model that reports one zero crossing turns summed pair offset into phase that the
        transistors do not show.
      - Moderate
-     - The model squares the weighted sum and takes the phase of its fundamental.
-     - Open, with the model.
+     - The model squares the weighted sum about its mean and takes the phase of its fundamental.
+     - The summed-offset test of ``tests/test_error_model.py``, and the agreement row.
    * - R8
      - The phase law's step was written as T/512 per code instead of T/256.
      - Moderate
      - Corrected to 1.406 deg per code.
-     - The measurement's delay test (one step reads 1.406 deg). The model test is open.
+     - The measurement's delay test (one step reads 1.406 deg), and the ideal-blocks test of
+       ``tests/test_error_model.py`` (1.406 deg per code within 0.001 deg).
    * - R9
      - A CMFB margin taken with the switch pair driven statically describes a clamped state, and
        one SET value hides a loop gain that moves several times.

@@ -198,3 +198,14 @@ def test_converter_run_cut_short_is_refused(tmp_path, monkeypatch):
                header="time v(out) v(wave)", comments="")
     with pytest.raises(blocks.BlockError, match="ends before"):
         blocks.converter_result(tmp_path, 2)
+
+
+def test_summed_offset_keeps_the_phase():
+    # Add 2 uA of pair offset to every slice, as a DC shift of the summed current
+    print("error model test: summed pair offset")
+    codes, _, clean = model.predict(ideal_triangles(), ideal_mixer(), ideal_mixer(), instant_converter())
+    offset = ideal_mixer()
+    offset.plus = offset.plus + 2e-6
+    offset.minus = offset.minus + 2e-6
+    _, _, shifted = model.predict(ideal_triangles(), offset, ideal_mixer(), instant_converter())
+    assert max(abs(a - b) for a, b in zip(clean, shifted)) < 0.05

@@ -191,6 +191,40 @@ first and the start-up runs near the middle. The deck benches print no CPU time.
 ngspice thread, so its CPU time is at most its wall time, which includes the time that other runs
 took from it.
 
+## Error model
+
+The linearity row is judged on a model, because 256 codes at four corners with eight mismatch
+samples are far too long for transistors. The command bench `model` (`tauquad/model.py`, with
+its block runs in `tauquad/blocks.py`) simulates three blocks at the corner and sample that
+signoff gives, through the header and netlist of that run, and reads nothing from another run.
+
+| Block run | What it simulates | What the model takes |
+|---|---|---|
+| Front end | The top level at code 32 with static segments, 13 ns from the set state | The differential I and Q triangles at the mixer inputs over the last period, with their levels |
+| Mixers | The top level's bias, mixers core, summing loads and converter, with DC sources on the mixer inputs. Each mixer is swept over the triangle's range with every slice on its plus pair and then on its minus pair. An .ac run gives the summing node's response at 1 to 64 GHz | Each slice's current into the array in either state, with its own mismatch, the summing node's volts per ampere, and its response |
+| Converter | The top level's bias and converter with the whole-circuit output load, fed the model's own summing-node wave of 20 codes of the first quadrant, and code 32 at VDD and VDD + 20 mV | The converter's lag behind the summing node by position in the quadrant, its duty cycle, and its delay against VDD |
+
+For each of the 256 codes the model takes the slice bits that the decoder registers, adds each
+slice's current on the pair its bit selects along the triangles, filters the sum by the summing
+node's response, and takes the phase of the squared wave about its mean, the midpoint of its
+rising and falling crossings. It then adds the converter's lag at the code's position. The bench
+prints every code's phase, error_max_deg against the linear law with one common offset removed,
+and the parts behind it, and writes `model_phases.csv` into its run folder.
+
+Two stand-ins are used in the block runs, and nowhere else. DC sources hold the mixer inputs in
+the mixers run, and an ideal behavioural source carries the model's summing-node wave to the
+converter's inputs, so the converter's kick-back into the summing node is left out. In both runs
+the bias block's outputs for the divider and integrators are held at fixed levels.
+
+The stepped bench runs the same model at its own corner without mismatch and prints
+model_gap_deg, the largest gap between model and transistors over the nine monotonic codes after
+one common offset (the agreement row). `make mismatch-agreement` runs the stepped bench with
+eight mismatch samples at tt, outside CI, so that the model meets each sample's transistors.
+
+The planted fault `tests/faults/integrator_q_setting_swapped.patch` exchanges SET2 and SET3 on
+the Q integrator's instance, so the Q integrator runs at 100 uA against 180 uA. The model's
+front-end run reads the top level, so the fault reaches the model through its triangles.
+
 ## Decoder flow
 
 The decoder is placed and routed by the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2),
@@ -255,6 +289,7 @@ prints.
 | `make extracted` | Extracts the drawn core and reduces it into `build/extracted/tauquad_mixers_merged.spice`, the netlist that the whole-circuit benches simulate |
 | `python3 -m tauquad.state` | Settles the whole circuit at codes 0 and 32 at each corner and at codes 64, 128 and 192 at tt (`settle` bench), writes every node's level into `tb/initial_state*.inc`, then settles the front end alone for its block benches |
 | `make block BENCH=converter_chain CORNER=ss_hot` | Runs one block bench at one corner through `signoff sim` |
+| `make mismatch-agreement` | Runs the stepped bench with eight mismatch samples at tt, outside CI, and prints each sample's gap between model and transistors |
 | `make crossed` | Runs each block's shortest bench at the four crossed corners of `tb/crossed/crossed.toml` |
 | `make area` | Prints the area of every block's capacitors and resistors and the drawn core's bounding box |
 | `python3 -m tauquad.extraction --report-couplings IN_I_P,IN_I_N build/extracted/tauquad_mixers.spice` | Prints each named net's capacitance to every rail and signal net in Magic's netlist |
@@ -271,7 +306,7 @@ each core.
 | rtl/ | The decoder |
 | flow/ | The decoder's OpenROAD flow configuration, constraints, hooks, bench script and picture script |
 | tb/ | Whole-circuit decks and their fixture, the decoder testbench, block benches in tb/blocks/, the crossed corners in tb/crossed/ |
-| tauquad/ | Phase measurement, bench drivers, the law calculation, the extraction reduction and its coupling report, the set-state generator, the code-source generator, the decoder's gate netlist for ngspice, and the area report |
+| tauquad/ | Phase measurement, bench drivers, the error model and its block runs, the law calculation, the extraction reduction and its coupling report, the set-state generator, the code-source generator, the decoder's gate netlist for ngspice, and the area report |
 | signoff/ | The configurations, the locked limits copy and the open items |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | Design review, design notes, the layout picture |
