@@ -745,17 +745,18 @@ def error_model(folder):
              blocks.converter_deck(folder, [waves[32]], level, supply=f"{{vdd+{blocks.SUPPLY_STEP}}}",
                                    name="model_converter_high")]
     run_ngspice(decks, folder)
-    at_output, duties = blocks.converter_result(folder, len(positions))
+    at_output, duties, drift = blocks.converter_result(folder, len(positions))
     lags = [output - model.summing_phase(wave) for output, wave in zip(at_output, ordered)]
     lags = around(lags, lags[0])
-    low, _ = blocks.converter_result(folder, 1, "model_converter_low")
-    high, _ = blocks.converter_result(folder, 1, "model_converter_high")
+    low, _, _ = blocks.converter_result(folder, 1, "model_converter_low")
+    high, _, _ = blocks.converter_result(folder, 1, "model_converter_high")
     supply_ps_per_v = around(high, low[0])[0] - low[0]
     supply_ps_per_v *= PERIOD_NS * 1e3 / 360.0 / blocks.SUPPLY_STEP
     converter = model.Converter(positions, lags)
     figures = {**triangles.figures(), "converter_duty_min_pct": min(duties),
                "converter_duty_max_pct": max(duties), "converter_lag_spread_deg": max(lags) - min(lags),
-               "converter_delay_ps_per_v": supply_ps_per_v, "summing_level_v": level}
+               "converter_delay_ps_per_v": supply_ps_per_v, "converter_drift_deg": drift,
+               "summing_level_v": level}
     return (triangles, mixer_i, mixer_q, converter), figures
 
 

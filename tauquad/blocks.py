@@ -38,9 +38,14 @@ HARMONICS = 64
 SLICE_DRAINS = [("plus_p", -1), ("plus_n", +1), ("minus_p", +1), ("minus_n", -1)]
 
 # Converter run
-# Feed each code's summing-node wave for three periods and time the last. Neighbouring codes
-# follow each other in the order of their weights, so a slot opens on a similar wave.
+# Feed each code's summing-node wave for three periods and time the last, after two periods of
+# the first wave. At ss_cold a step of eight codes moved the first period after it by up to
+# 8 deg, the second by up to 0.35 deg and the third by 0.05 deg from its settled lag.
+# Neighbouring codes follow each other in the order of their weights, so a slot opens on a
+# similar wave.
+LEAD_PERIODS = 2
 CONVERTER_PERIODS = 3
+CONVERTER_STATE_NODES = {"xconverter", "xbias", "ib_converter", "vbu", "vcm_int", "vcm_ref"}
 CONVERTER_POINTS = 100
 CONVERTER_POSITIONS = [0, 1, 2, 4, 8, 12, 16, 20, 24, 28, 32, 36, 40, 44, 48, 52, 56, 60, 62, 63]
 SUPPLY_STEP = 0.02
@@ -272,46 +277,60 @@ def behavioural_pwl(name, node, times, values):
     return f"{name} {node} 0 v = pwl(time, " + ",\n+ ".join(rows) + ")"
 
 
+def converter_state():
+    """Set state of the bias and converter at code 32, from the whole circuit's.
+
+    The converter's rails and couplings settle over tens of nanoseconds from an operating point,
+    which at ss_cold moved the lag by 3 deg over one run, so the run starts from the levels that
+    the whole circuit settled to.
+    """
+    kept = []
+    for line in (ROOT / "tb" / f"initial_state_code_{FRONTEND_CODE}.inc").read_text().splitlines():
+        match = re.match(r"\.ic v\(xdut\.([^)]+)\)", line)
+        if match is None or match.group(1).split(".")[0] in CONVERTER_STATE_NODES:
+            kept.append(line)
+    return kept
+
+
 def converter_deck(folder, waves, level, supply="{vdd}", name="model_converter"):
     """Bias and converter of the top level behind each code's summing-node wave.
 
     Ideal sources stand in for the summing node, which the model forms from the mixers run. They
     drive the converter's inputs directly, so the converter's kick-back into the node is left out,
-    and the bias block's other outputs are held at fixed levels.
+    and the bias block's other outputs are held at fixed levels. The first wave runs two periods
+    ahead of the slots.
     """
     period_points = CONVERTER_POINTS
     times, values = [], []
-    for slot, wave in enumerate(waves):
+    periods = [waves[0]] * LEAD_PERIODS + [wave for wave in waves for _ in range(CONVERTER_PERIODS)]
+    for index, wave in enumerate(periods):
         coarse = np.interp(np.arange(period_points) / period_points * model.PERIOD, model.time_grid(), wave)
-        for period in range(CONVERTER_PERIODS):
-            start = (slot * CONVERTER_PERIODS + period) * model.PERIOD
-            times.extend(start + np.arange(period_points) * model.PERIOD / period_points)
-            values.extend(coarse)
-    # Close the last period on the first point of its wave
-    times.append(len(waves) * CONVERTER_PERIODS * model.PERIOD)
-    values.append(coarse[0])
-    times = np.array(times) + model.PERIOD / period_points
-    values = np.array(values)
+        times.extend(index * model.PERIOD + np.arange(period_points) * model.PERIOD / period_points)
+        values.extend(coarse)
 
-    # Open on the first wave's mean, so the operating point charges the input coupling to it
-    times = np.concatenate([[0.0], times])
-    values = np.concatenate([[np.mean(waves[0])], values])
+    # Close the last period on the first point of its wave
+    times.append(len(periods) * model.PERIOD)
+    values.append(coarse[0])
     stop = times[-1]
     lines = [f"* Tauquad {name}",
              *header_lines(),
-             "vground vss 0 0",
              f"vsupply vdd 0 {supply}",
              "iref 0 iref 100u",
              "rref iref 0 1meg",
-             "vhold_ib_divider ib_divider 0 0.6",
-             "vhold_ib_integrator_i ib_integrator_i 0 0.8",
-             "vhold_ib_integrator_q ib_integrator_q 0 0.8",
              f"vlevel sum_level 0 {level:.6g}",
              behavioural_pwl("bwave", "wave", times, values),
              "esum_p sum_p sum_level wave 0 0.5",
              "esum_n sum_n sum_level wave 0 -0.5",
+             "* Bias and converter under the top level's instance names",
+             ".subckt model_converter_block IREF sum_p sum_n OUT VDD VSS",
+             "vhold_ib_divider ib_divider VSS 0.6",
+             "vhold_ib_integrator_i ib_integrator_i VSS 0.8",
+             "vhold_ib_integrator_q ib_integrator_q VSS 0.8",
              *top_level_lines(["Xbias", "Xconverter"]),
+             ".ends model_converter_block",
+             "xdut iref sum_p sum_n out vdd 0 model_converter_block",
              *OUTPUT_LOAD,
+             *converter_state(),
              TRANSIENT_SOLVER,
              ".control",
              "set num_threads=1",
@@ -328,17 +347,24 @@ def converter_deck(folder, waves, level, supply="{vdd}", name="model_converter")
 
 
 def converter_result(folder, count, name="model_converter"):
-    """Phase and duty of OUT in the last period of each slot."""
+    """Phase and duty of OUT in the last period of each slot, and the largest change of phase
+    from the period before."""
     table = read_table(folder / f"{name}.txt", ["time", "v(out)"])
     time, out = table["time"], table["v(out)"]
     threshold = supply_value() / 2
-    phases, duties = [], []
+    phases, duties, drift = [], [], 0.0
     for slot in range(count):
-        start = (slot * CONVERTER_PERIODS + CONVERTER_PERIODS - 1) * model.PERIOD + model.PERIOD / CONVERTER_POINTS
-        if time[-1] < start + model.PERIOD - 1e-13:
+        last = LEAD_PERIODS + (slot + 1) * CONVERTER_PERIODS - 1
+        if time[-1] < (last + 1) * model.PERIOD - 1e-13:
             raise BlockError(f"the converter run ends before the last period of slot {slot + 1}")
-        inside = (time >= start - 20e-12) & (time <= start + model.PERIOD + 20e-12)
-        wave = np.interp(start + model.time_grid(), time[inside], out[inside]) - threshold
-        phases.append(model.fundamental_phase(model.time_grid(), wave))
-        duties.append(100.0 * float(np.mean(wave > 0)))
-    return phases, duties
+        readings = []
+        for period in (last - 1, last):
+            start = period * model.PERIOD
+            inside = (time >= start - 20e-12) & (time <= start + model.PERIOD + 20e-12)
+            wave = np.interp(start + model.time_grid(), time[inside], out[inside]) - threshold
+            readings.append((model.fundamental_phase(model.time_grid(), wave), 100.0 * float(np.mean(wave > 0))))
+        (before, _), (value, duty) = readings
+        phases.append(value)
+        duties.append(duty)
+        drift = max(drift, abs((value - before + 180.0) % 360.0 - 180.0))
+    return phases, duties, drift

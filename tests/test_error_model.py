@@ -174,30 +174,52 @@ def test_top_level_instances_are_found():
 
 
 def test_converter_phase_follows_a_known_shift(tmp_path, monkeypatch):
-    # Two slots of squares, the second 50 ps later and with a 40% duty
+    # Two slots of squares after the lead-in, the second 50 ps later and with a 40% duty
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    step = model.PERIOD / blocks.CONVERTER_POINTS
-    slot_length = blocks.CONVERTER_PERIODS * model.PERIOD
-    time = np.arange(0, 2 * slot_length + 2 * step, 1e-12)
-    within = ((time - step) / model.PERIOD) % 1.0
+    second_from = (blocks.LEAD_PERIODS + blocks.CONVERTER_PERIODS) * model.PERIOD
+    stop = (blocks.LEAD_PERIODS + 2 * blocks.CONVERTER_PERIODS) * model.PERIOD
+    time = np.arange(0, stop + 1e-12, 1e-12)
+    within = (time / model.PERIOD) % 1.0
     first = (within > 0.30) & (within < 0.80)
     second = (within > 0.40) & (within < 0.80)
-    out = np.where(np.where(time < slot_length + step, first, second), 1.2, 0.0)
+    out = np.where(np.where(time < second_from, first, second), 1.2, 0.0)
     np.savetxt(tmp_path / "model_converter.txt", np.array([time, out, out]).T,
                header="time v(out) v(wave)", comments="")
-    phases, duties = blocks.converter_result(tmp_path, 2)
+    phases, duties, drift = blocks.converter_result(tmp_path, 2)
     assert abs((phases[1] - phases[0] + 180.0) % 360.0 - 180.0 - 18.0) < 0.3
     assert abs(duties[0] - 50.0) < 0.3 and abs(duties[1] - 40.0) < 0.3
+    assert drift < 0.3
+
+
+def test_converter_drift_within_a_slot(tmp_path, monkeypatch):
+    # The last period of the first slot comes 20 ps later than the one before it
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    last = blocks.LEAD_PERIODS + blocks.CONVERTER_PERIODS - 1
+    time = np.arange(0, (last + 1) * model.PERIOD + 1e-12, 1e-12)
+    within = (time / model.PERIOD) % 1.0
+    shift = np.where(time >= last * model.PERIOD, 0.02, 0.0)
+    out = np.where((within > 0.30 + shift) & (within < 0.80 + shift), 1.2, 0.0)
+    np.savetxt(tmp_path / "model_converter.txt", np.array([time, out, out]).T,
+               header="time v(out) v(wave)", comments="")
+    _, _, drift = blocks.converter_result(tmp_path, 1)
+    assert abs(drift - 7.2) < 0.3
 
 
 def test_converter_run_cut_short_is_refused(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    time = np.arange(0, 1.5 * model.PERIOD, 1e-12)
+    time = np.arange(0, (blocks.LEAD_PERIODS + 1.5) * model.PERIOD, 1e-12)
     out = np.where((time % model.PERIOD) < 0.5e-9, 1.2, 0.0)
     np.savetxt(tmp_path / "model_converter.txt", np.array([time, out, out]).T,
                header="time v(out) v(wave)", comments="")
     with pytest.raises(blocks.BlockError, match="ends before"):
         blocks.converter_result(tmp_path, 2)
+
+
+def test_converter_state_holds_only_its_blocks():
+    lines = [line for line in blocks.converter_state() if line.startswith(".ic")]
+    assert lines and all(line.split("xdut.")[1].split(".")[0].split(")")[0] in blocks.CONVERTER_STATE_NODES
+                         for line in lines)
+    assert any("xdut.xconverter." in line for line in lines)
 
 
 def test_summed_offset_keeps_the_phase():
