@@ -1964,6 +1964,19 @@ gives (README, Error model). Four failures were met while it was built.
 - The converter run first stopped on the last point of its last period, one point short of the
   period's end, so the last slot's window was cut. The run now closes its last period on the
   first point of the wave, and the reading refuses a run that ends before its last window.
+- The clean-clone CI run of f632ed9 missed the agreement row at ss_cold, 1.67 deg against
+  1.5 deg, while tt, ss_hot and ff_cold read 0.44, 0.83 and 0.91 deg. The converter run started
+  from its operating point, and its rails and couplings then settled through the whole run, so
+  the lag of the same wave grew by about 3 deg from the first slot to the last at ss_cold. The
+  model put code 63 and code 64, which take the lags of the last and the first slot, 1.8 deg
+  apart against the transistors' 1.07 deg step. The converter run now starts from the whole
+  circuit's set state at code 32 for the bias and converter nodes, with two periods of lead-in.
+  A probe at ss_cold with six periods a slot then showed that after a step of eight codes the
+  first period still reads up to 8 deg off its settled lag, the second up to 0.35 deg and the
+  third 0.05 deg, so each slot runs three periods and the bench prints the change between the
+  last two as converter_drift_deg (0.02 to 0.18 deg at the four corners). Against the
+  transistors of that CI run, the model then agreed within 0.19, 0.21, 0.26 and 0.25 deg at tt,
+  ss_cold, ss_hot and ff_cold (model runs on commit ad71bd2, ``signoff sim ... model --samples 0``).
 - A thermometer slice drawn at weight 1 would move the model through the mixers run, but the
   mixers core simulates as its extraction, which must match the schematic. A slip in the
   schematic alone breaks that match before any row runs, so it would not be caught by the model.
@@ -1978,13 +1991,10 @@ The front-end run settles 12 ns from the code-32 set state and keeps one period.
 the quadrature error from 0.17 to 0.26 deg and error_max_deg from 2.530 to 2.531 deg (model at
 tt, before and after the change).
 
-One model run at tt took 50 s of ngspice CPU (front end 26 s, mixers 9 s, the three converter
-runs 15 s), and the model's own arithmetic well under 1 s. Without mismatch at tt it predicts
-2.53 deg (summing node 0.76 deg, chain 2.15 deg), against 2.47 deg on the stepped codes and
-2.52 deg on every eighth code of the transistors in the clean-clone CI run of 19b7d84. In the
-stepped bench at ss_hot (`signoff sim signoff/tauquad.toml steps --corner ss_hot`), the model
-and the transistors agreed within 0.83 deg over the nine monotonic codes after one common
-offset, against 1.5 deg.
+One model run at tt took 43 to 50 s of ngspice CPU (front end about 26 s, mixers 9 s, the three
+converter runs 10 to 15 s), and the model's own arithmetic well under 1 s. Without mismatch, on
+commit ad71bd2, it predicts 2.71, 3.22, 5.30 and 3.11 deg over the 256 codes at tt, ss_cold,
+ss_hot and ff_cold.
 
 Model and transistors under mismatch
 ------------------------------------
