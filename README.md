@@ -202,7 +202,7 @@ signoff gives, through the header and netlist of that run, and reads nothing fro
 |---|---|---|
 | Front end | The top level at code 32 with static segments, 13 ns from the set state | The differential I and Q triangles at the mixer inputs over the last period, with their levels |
 | Mixers | The top level's bias, mixers core, summing loads and converter, with DC sources on the mixer inputs. Each mixer is swept over the triangle's range with every slice on its plus pair and then on its minus pair. An .ac run gives the summing node's response at 1 to 64 GHz | Each slice's current into the array in either state, with its own mismatch, the summing node's volts per ampere, and its response |
-| Converter | The top level's bias and converter with the whole-circuit output load, fed the model's own summing-node wave of 20 codes of the first quadrant, and code 32 at VDD and VDD + 20 mV | The converter's lag behind the summing node by position in the quadrant, its duty cycle, and its delay against VDD |
+| Converter | The top level's bias and converter with the whole-circuit output load, from the whole circuit's set state, fed the model's own summing-node wave of 20 codes of the first quadrant for three periods each, and code 32 at VDD and VDD + 20 mV | The converter's lag behind the summing node by position in the quadrant, its duty cycle, its delay against VDD, and the change of its lag over each code's last two periods |
 
 For each of the 256 codes the model takes the slice bits that the decoder registers, adds each
 slice's current on the pair its bit selects along the triangles, filters the sum by the summing
