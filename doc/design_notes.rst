@@ -2000,12 +2000,11 @@ Model and transistors under mismatch
 ------------------------------------
 
 `make mismatch-agreement` ran the stepped bench at tt with eight mismatch samples beside the
-nominal run, outside CI, on commit 577d83b with the model's reading of its own closing period
-(`signoff sim signoff/tauquad.toml steps --corner tt --samples 8 -j 8`, extracted core). Each
-run's model takes the same seed through its own block runs. The gap between model and
-transistors over the nine monotonic codes, after one common offset, stayed within 0.58 deg in
-every sample, against the 1.5 deg that the agreement row allows without mismatch, so the
-comparison is met.
+nominal run, outside CI, on commit ad71bd2 (`signoff sim signoff/tauquad.toml steps --corner tt
+--samples 8 -j 8`, extracted core). Each run's model takes the same seed through its own block
+runs. The gap between model and transistors over the nine monotonic codes, after one common
+offset, stayed within 0.51 deg in every sample, against the 1.5 deg that the agreement row
+allows without mismatch, so the comparison is met.
 
 .. list-table:: Stepped bench at tt with mismatch
    :header-rows: 1
@@ -2016,43 +2015,45 @@ comparison is met.
      - Gap over the nine monotonic codes (deg)
    * - none
      - 2.47
-     - 2.53
-     - 0.44
+     - 2.71
+     - 0.19
    * - 1
      - 2.36
-     - 2.70
-     - 0.35
+     - 2.88
+     - 0.28
    * - 2
      - 2.49
-     - 2.69
-     - 0.41
+     - 2.83
+     - 0.19
    * - 3
      - 2.74
-     - 2.63
-     - 0.46
+     - 2.81
+     - 0.44
    * - 4
      - 2.62
-     - 2.70
-     - 0.40
+     - 2.83
+     - 0.33
    * - 5
      - 2.44
-     - 2.75
-     - 0.41
+     - 2.93
+     - 0.27
    * - 6
      - 2.73
-     - 2.50
-     - 0.51
+     - 2.68
+     - 0.24
    * - 7
      - 2.64
-     - 2.61
-     - 0.38
+     - 2.75
+     - 0.22
    * - 8
      - 3.21
-     - 2.97
-     - 0.58
+     - 3.11
+     - 0.51
 
-ngspice draws a device's mismatch in the order in which it reads the devices, and the model's
-block runs hold other devices around the blocks than the whole-circuit run does. Whether each
-device of a sample gets the same draw in both was not checked, so the comparison holds sample by
-sample only as far as the draws agree. The runs shared the 8 cores with up to 18 ngspice
-processes and took about 350 s of CPU each, of which the model's block runs were about 25 s.
+The same comparison on commit 577d83b, before the converter run started from the set state,
+gave gaps of 0.35 to 0.58 deg. ngspice draws a device's mismatch in the order in which it reads
+the devices, and the model's block runs hold other devices around the blocks than the
+whole-circuit run does. Whether each device of a sample gets the same draw in both was not
+checked, so the comparison holds sample by sample only as far as the draws agree. The runs
+shared the 8 cores with up to 18 ngspice processes and took about 310 s of CPU each, of which the
+model's block runs were about 45 s.
