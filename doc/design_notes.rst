@@ -1977,6 +1977,21 @@ gives (README, Error model). Four failures were met while it was built.
   last two as converter_drift_deg (0.02 to 0.18 deg at the four corners). Against the
   transistors of that CI run, the model then agreed within 0.19, 0.21, 0.26 and 0.25 deg at tt,
   ss_cold, ss_hot and ff_cold (model runs on commit ad71bd2, ``signoff sim ... model --samples 0``).
+- The clean-clone CI run of c3ce559 refused two of the 32 mismatch runs of the model at ss_cold.
+  In the supply run of sample 1 the output edges moved by 3 ps a period while they settled after
+  the supply step, and a falling edge sat 1 ps after the start of the timed period and again
+  2 ps before its end. The reading resampled one period and closed it on its first point, so the
+  edge counted twice. Each period is now timed from its one rising edge and the falling edge
+  after it, one period of the last wave follows the slots so that the last falling edge is in
+  the run, and a period with a second rising edge is refused.
+- The same samples showed the front-end run's triangles at the mixer inputs 4 to 27 mV off zero
+  on average, and a quadrature error of 33 deg taken from the falling zero crossings. Each
+  triangle reaches its mixer through a 1 pF coupling with 16 kohm to VCM_REF (19 ns), so the
+  differential level at the mixer inputs averages to zero once settled, but a sample's integrator
+  offset builds up during the 13 ns run and still passes the coupling at its end. The model now
+  removes each triangle's mean and prints what it removed, and takes the quadrature error from
+  the triangles' fundamentals (-0.60 and -0.26 deg for samples 1 and 2 at ss_cold, which read
+  3.36 and 3.38 deg against 4 deg in ``signoff sim ... model --corner ss_cold --samples 2``).
 - A thermometer slice drawn at weight 1 would move the model through the mixers run, but the
   mixers core simulates as its extraction, which must match the schematic. A slip in the
   schematic alone breaks that match before any row runs, so it would not be caught by the model.

@@ -729,7 +729,7 @@ def error_model(folder):
     """
     say(f"front end, {blocks.FRONTEND_SETTLE_NS + blocks.FRONTEND_KEPT_NS:g} ns of the top level at code 32 from the set state")
     run_ngspice([blocks.frontend_deck(folder)], folder)
-    triangles, levels = blocks.frontend_result(folder)
+    triangles, levels, offsets = blocks.frontend_result(folder)
 
     say("mixers, DC sweeps of each slice and .ac of the summing node")
     run_ngspice([blocks.mixers_deck(folder, triangles, levels)], folder)
@@ -753,7 +753,7 @@ def error_model(folder):
     supply_ps_per_v = around(high, low[0])[0] - low[0]
     supply_ps_per_v *= PERIOD_NS * 1e3 / 360.0 / blocks.SUPPLY_STEP
     converter = model.Converter(positions, lags)
-    figures = {**triangles.figures(), "converter_duty_min_pct": min(duties),
+    figures = {**triangles.figures(), **offsets, "converter_duty_min_pct": min(duties),
                "converter_duty_max_pct": max(duties), "converter_lag_spread_deg": max(lags) - min(lags),
                "converter_delay_ps_per_v": supply_ps_per_v, "converter_drift_deg": drift,
                "summing_level_v": level}

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tauquad import model
+from tauquad import model, phase
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_LEVEL = ROOT / "cells" / "tauquad_analog.spice"
@@ -148,14 +148,24 @@ def one_period(time, wave, stop):
 
 
 def frontend_result(folder):
-    """Triangles at the mixer inputs and the bias outputs' levels."""
+    """Triangles at the mixer inputs, their offsets, and the bias outputs' levels.
+
+    Each triangle reaches its mixer through a 1 pF coupling with 16 kohm to VCM_REF, 19 ns, so
+    the differential level at the mixer inputs averages to zero once settled. A sample's
+    integrator offset builds up over the run and still passes the coupling at its end, by up to
+    27 mV at ss_cold, so the model removes each triangle's mean and prints what it removed.
+    """
     table = read_table(folder / "model_frontend.txt", ["time", *FRONTEND_SAVED])
     stop = (FRONTEND_SETTLE_NS + FRONTEND_KEPT_NS) * 1e-9
     time = table["time"]
     i_p, i_n, q_p, q_n = (one_period(time, table[name], stop) for name in TRIANGLES)
     levels = {name: float(table[f"v(xdut.{name})"][-1]) for name in BIAS_OUTPUTS}
-    return model.Triangles(i=i_p - i_n, q=q_p - q_n, i_level=float(np.mean(i_p + i_n) / 2),
-                           q_level=float(np.mean(q_p + q_n) / 2)), levels
+    i_wave, q_wave = i_p - i_n, q_p - q_n
+    offsets = {"triangle_offset_i_mv": 1e3 * float(np.mean(i_wave)),
+               "triangle_offset_q_mv": 1e3 * float(np.mean(q_wave))}
+    triangles = model.Triangles(i=i_wave - np.mean(i_wave), q=q_wave - np.mean(q_wave),
+                                i_level=float(np.mean(i_p + i_n) / 2), q_level=float(np.mean(q_p + q_n) / 2))
+    return triangles, levels, offsets
 
 
 # Mixers
@@ -298,11 +308,11 @@ def converter_deck(folder, waves, level, supply="{vdd}", name="model_converter")
     Ideal sources stand in for the summing node, which the model forms from the mixers run. They
     drive the converter's inputs directly, so the converter's kick-back into the node is left out,
     and the bias block's other outputs are held at fixed levels. The first wave runs two periods
-    ahead of the slots.
+    ahead of the slots, and the last one period after them, so its last falling edge is seen.
     """
     period_points = CONVERTER_POINTS
     times, values = [], []
-    periods = [waves[0]] * LEAD_PERIODS + [wave for wave in waves for _ in range(CONVERTER_PERIODS)]
+    periods = [waves[0]] * LEAD_PERIODS + [wave for wave in waves for _ in range(CONVERTER_PERIODS)] + [waves[-1]]
     for index, wave in enumerate(periods):
         coarse = np.interp(np.arange(period_points) / period_points * model.PERIOD, model.time_grid(), wave)
         times.extend(index * model.PERIOD + np.arange(period_points) * model.PERIOD / period_points)
@@ -348,21 +358,32 @@ def converter_deck(folder, waves, level, supply="{vdd}", name="model_converter")
 
 def converter_result(folder, count, name="model_converter"):
     """Phase and duty of OUT in the last period of each slot, and the largest change of phase
-    from the period before."""
+    from the period before.
+
+    Each period is timed from its rising edge and the falling edge after it, not from a resampled
+    period, because an edge that drifts across the period's boundary then counts twice.
+    """
     table = read_table(folder / f"{name}.txt", ["time", "v(out)"])
     time, out = table["time"], table["v(out)"]
-    threshold = supply_value() / 2
+    rising, falling = phase.crossings(time, out, supply_value() / 2)
     phases, duties, drift = [], [], 0.0
     for slot in range(count):
         last = LEAD_PERIODS + (slot + 1) * CONVERTER_PERIODS - 1
         if time[-1] < (last + 1) * model.PERIOD - 1e-13:
             raise BlockError(f"the converter run ends before the last period of slot {slot + 1}")
+
+        # Time the first rising edge of each period and the falling edge after it
         readings = []
         for period in (last - 1, last):
             start = period * model.PERIOD
-            inside = (time >= start - 20e-12) & (time <= start + model.PERIOD + 20e-12)
-            wave = np.interp(start + model.time_grid(), time[inside], out[inside]) - threshold
-            readings.append((model.fundamental_phase(model.time_grid(), wave), 100.0 * float(np.mean(wave > 0))))
+            edges = rising[(rising >= start) & (rising < start + model.PERIOD)]
+            if edges.size != 1:
+                raise BlockError(f"OUT rises {edges.size} times in period {period + 1} of the converter run")
+            after = falling[falling > edges[0]]
+            if not after.size or after[0] - edges[0] >= model.PERIOD:
+                raise BlockError(f"OUT does not fall within a period of its rise in period {period + 1}")
+            readings.append((model.edge_phase(edges[0] - start, after[0] - start),
+                             100.0 * (after[0] - edges[0]) / model.PERIOD))
         (before, _), (value, duty) = readings
         phases.append(value)
         duties.append(duty)

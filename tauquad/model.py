@@ -100,8 +100,13 @@ def fundamental_phase(time, wave):
     rising, falling = phase.crossings(np.append(time, PERIOD), np.append(wave, wave[0]), 0.0)
     if len(rising) != 1 or len(falling) != 1:
         raise ModelError(f"expected one rising and one falling crossing a period, found {len(rising)} and {len(falling)}")
+    return edge_phase(rising[0], falling[0])
+
+
+def edge_phase(rising, falling):
+    """Phase lag in degrees of the fundamental of a square wave with one rising and one falling edge a period."""
     omega = 2 * math.pi / PERIOD
-    phasor = np.exp(-1j * omega * rising[0]) - np.exp(-1j * omega * falling[0])
+    phasor = np.exp(-1j * omega * rising) - np.exp(-1j * omega * falling)
     return math.degrees(-np.angle(phasor / 1j)) % 360.0
 
 
@@ -212,17 +217,11 @@ class Triangles:
         finite("the triangle levels", [self.i_level, self.q_level])
 
     def figures(self):
-        """Peak, offset and quadrature of the triangles."""
-        time = time_grid()
-        i_rising, i_falling = phase.crossings(np.append(time, PERIOD), np.append(self.i, self.i[0]), 0.0)
-        q_rising, q_falling = phase.crossings(np.append(time, PERIOD), np.append(self.q, self.q[0]), 0.0)
-        if len(i_falling) != 1 or len(q_falling) != 1:
-            raise ModelError("a triangle does not cross zero once each way in a period")
-        lag = ((q_falling[0] - i_falling[0]) / PERIOD) % 1.0
+        """Peak of each triangle, and the lag of Q's fundamental behind I's less a quarter period."""
+        i_phase, q_phase = (np.angle(np.fft.rfft(wave)[1]) for wave in (self.i, self.q))
+        lag = math.degrees(i_phase - q_phase) % 360.0
         return {"triangle_peak_i_mv": 1e3 * np.ptp(self.i) / 2, "triangle_peak_q_mv": 1e3 * np.ptp(self.q) / 2,
-                "triangle_offset_i_mv": 1e3 * (np.max(self.i) + np.min(self.i)) / 2,
-                "triangle_offset_q_mv": 1e3 * (np.max(self.q) + np.min(self.q)) / 2,
-                "quadrature_error_deg": 360.0 * lag - 90.0}
+                "quadrature_error_deg": (lag - 90.0 + 180.0) % 360.0 - 180.0}
 
 
 @dataclass

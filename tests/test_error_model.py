@@ -231,3 +231,56 @@ def test_summed_offset_keeps_the_phase():
     offset.minus = offset.minus + 2e-6
     _, _, shifted = model.predict(ideal_triangles(), offset, ideal_mixer(), instant_converter())
     assert max(abs(a - b) for a, b in zip(clean, shifted)) < 0.05
+
+
+def test_converter_edge_at_the_period_boundary(tmp_path, monkeypatch):
+    # OUT falls 1 ps after each period opens and rises half way, drifting 1 ps earlier a period
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+    periods = blocks.LEAD_PERIODS + blocks.CONVERTER_PERIODS
+    time = np.arange(0, periods * model.PERIOD + 1e-12, 0.25e-12)
+    out = np.full(time.size, 1.08)
+    for k in range(periods + 1):
+        fall = k * model.PERIOD + 1e-12 - k * 1e-12
+        rise = (k + 0.5) * model.PERIOD - k * 1e-12
+        out[(time > fall) & (time < rise)] = 0.0
+    np.savetxt(tmp_path / "model_converter.txt", np.array([time, out, out]).T,
+               header="time v(out) v(wave)", comments="")
+    phases, duties, drift = blocks.converter_result(tmp_path, 1)
+    assert abs(duties[0] - 50.0) < 0.3
+    assert abs(drift - 0.36) < 0.06
+
+
+def test_converter_glitch_is_refused(tmp_path, monkeypatch):
+    # A second, short pulse in the last period
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    last = blocks.LEAD_PERIODS + blocks.CONVERTER_PERIODS - 1
+    time = np.arange(0, (last + 1) * model.PERIOD + 1e-12, 1e-12)
+    within = (time / model.PERIOD) % 1.0
+    high = (within > 0.30) & (within < 0.80)
+    glitch = (time > (last + 0.85) * model.PERIOD) & (time < (last + 0.9) * model.PERIOD)
+    out = np.where(high | glitch, 1.2, 0.0)
+    np.savetxt(tmp_path / "model_converter.txt", np.array([time, out, out]).T,
+               header="time v(out) v(wave)", comments="")
+    with pytest.raises(blocks.BlockError, match="rises 2 times"):
+        blocks.converter_result(tmp_path, 1)
+
+
+def test_frontend_offsets_are_removed_and_printed(tmp_path):
+    # I carries 20 mV of differential offset and Q lags by a quarter period and 10 ps
+    stop = (blocks.FRONTEND_SETTLE_NS + blocks.FRONTEND_KEPT_NS) * 1e-9
+    time = np.linspace(stop - 2e-9, stop, 4001)
+    i_wave = 0.06 * model.triangle(time) + 0.02
+    q_wave = 0.06 * model.triangle(time, model.PERIOD / 4 + 10e-12)
+    columns = {"time": time, "v(xdut.triangle_i_p)": 0.6 + i_wave / 2, "v(xdut.triangle_i_n)": 0.6 - i_wave / 2,
+               "v(xdut.triangle_q_p)": 0.6 + q_wave / 2, "v(xdut.triangle_q_n)": 0.6 - q_wave / 2}
+    names = ["time", *blocks.FRONTEND_SAVED]
+    data = [columns.get(name, np.full(time.size, 0.5)) for name in names]
+    np.savetxt(tmp_path / "model_frontend.txt", np.array(data).T, header=" ".join(names), comments="")
+    triangles, levels, offsets = blocks.frontend_result(tmp_path)
+    assert abs(offsets["triangle_offset_i_mv"] - 20.0) < 0.1
+    assert abs(offsets["triangle_offset_q_mv"]) < 0.1
+    assert abs(np.mean(triangles.i)) < 1e-6
+    figures = triangles.figures()
+    assert abs(figures["quadrature_error_deg"] - 3.6) < 0.05
+    assert abs(figures["triangle_peak_i_mv"] - 60.0) < 0.1
+    assert levels["ib_converter"] == 0.5
