@@ -1992,6 +1992,12 @@ gives (README, Error model). Four failures were met while it was built.
   removes each triangle's mean and prints what it removed, and takes the quadrature error from
   the triangles' fundamentals (-0.60 and -0.26 deg for samples 1 and 2 at ss_cold, which read
   3.36 and 3.38 deg against 4 deg in ``signoff sim ... model --corner ss_cold --samples 2``).
+- In the clean-clone CI run of 570ea6c one mixers run of 32 (ss_cold, sample 6) took 92 s
+  against 9 s for the others. Its operating points failed direct, gmin and source stepping, and
+  ngspice fell back to a pseudo-transient each time. With every slice on one pair the other
+  pairs' tails float behind their open switches. A shunt of 1 Tohm on every node (rshunt) let the
+  same deck solve in 9.5 s with no stepping failure and moved the summing node's sweep by less
+  than 1e-5 of its swing.
 - A thermometer slice drawn at weight 1 would move the model through the mixers run, but the
   mixers core simulates as its extraction, which must match the schematic. A slip in the
   schematic alone breaks that match before any row runs, so it would not be caught by the model.

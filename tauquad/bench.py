@@ -804,6 +804,8 @@ PREVIEW_FULL_RUNS = [
     ("signoff sim signoff/tauquad.toml steps --corner CORNER",
      "14 stepped codes at one corner, every figure of the stepped bench"),
     ("signoff sim signoff/tauquad.toml sweep --corner tt", "every eighth code at tt"),
+    ("signoff sim signoff/tauquad.toml model --corner CORNER --samples 0",
+     "all 256 codes from the error model at one corner, about a CPU-minute"),
     ("make test, or signoff run signoff/tauquad.toml", "every row at every corner, the whole sign-off"),
 ]
 

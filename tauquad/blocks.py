@@ -29,9 +29,12 @@ FRONTEND_SAVED = [*TRIANGLES, "v(xdut.sum_p)", "v(xdut.sum_n)", "v(out)",
 # Sweep each mixer's differential input over 1.15 times the triangle's peak in 16 steps, and
 # solve tighter than the transients. A reltol of 1e-6 made every sweep point fall back to gmin
 # and source stepping, which took 50 s a sweep.
+# Shunt every node with 1 Tohm, because with every slice on one pair the other pairs' tails
+# float, and at ss_cold the operating point then fell back to a pseudo-transient (92 s against
+# 9 s). The shunt draws 1 pA a volt, against 8 uA a unit.
 SWEEP_MARGIN = 1.15
 SWEEP_STEPS = 16
-DC_SOLVER = ".option reltol=1e-5 vntol=1e-7 abstol=1e-13"
+DC_SOLVER = ".option reltol=1e-5 vntol=1e-7 abstol=1e-13 rshunt=1e12"
 HARMONICS = 64
 
 # Input devices of a slice and the sign of the array net each drains into
