@@ -1998,6 +1998,14 @@ gives (README, Error model). Four failures were met while it was built.
   pairs' tails float behind their open switches. A shunt of 1 Tohm on every node (rshunt) let the
   same deck solve in 9.5 s with no stepping failure and moved the summing node's sweep by less
   than 1e-5 of its swing.
+- The clean-clone CI run of 337d57a, with the shunt, still gave four of the 32 mixers runs at
+  ss_cold 20 to 107 s against 5 s, with up to 15 failed operating points each. On the worst
+  deck (sample 1) the failures stayed without the converter (3 failures, 37 s) and vanished
+  without the bias block (0 failures, 4 s), whose start-up circuit has more than one solution
+  from scratch. The mixers run now holds VBU and the converter's bias node at their levels at the
+  end of the front-end run, which carry the sample's own bias mismatch, and leaves the bias block
+  out. Samples 1 and 2 at ss_cold then took 5 s each for the mixers run and read 3.38 and 3.34 deg
+  against 3.36 and 3.38 deg before (``signoff sim ... model --corner ss_cold --samples 2``).
 - A thermometer slice drawn at weight 1 would move the model through the mixers run, but the
   mixers core simulates as its extraction, which must match the schematic. A slip in the
   schematic alone breaks that match before any row runs, so it would not be caught by the model.

@@ -21,7 +21,7 @@ FRONTEND_CODE = 32
 FRONTEND_SETTLE_NS = 12.0
 FRONTEND_KEPT_NS = 1.0
 TRIANGLES = ("v(xdut.triangle_i_p)", "v(xdut.triangle_i_n)", "v(xdut.triangle_q_p)", "v(xdut.triangle_q_n)")
-BIAS_OUTPUTS = ("ib_divider", "ib_integrator_i", "ib_integrator_q", "ib_converter")
+BIAS_OUTPUTS = ("ib_divider", "ib_integrator_i", "ib_integrator_q", "ib_converter", "vbu")
 FRONTEND_SAVED = [*TRIANGLES, "v(xdut.sum_p)", "v(xdut.sum_n)", "v(out)",
                   *(f"v(xdut.{name})" for name in BIAS_OUTPUTS)]
 
@@ -187,11 +187,14 @@ def slice_vectors(side):
 
 
 def mixers_deck(folder, triangles, levels):
-    """Bias, mixers, summing loads and converter of the top level, with DC inputs.
+    """Mixers, summing loads and converter of the top level, with DC inputs.
 
     Each mixer's input is swept with every slice on its plus pair, then with every slice on its
     minus pair, and each input device's drain current is kept, so each slice's share in either
     state comes from two sweeps. The summing node's transfer from each input is taken by .ac.
+    VBU and the converter's bias node are held at their levels at the end of the front-end run,
+    in place of the bias block, whose start-up circuit made the operating point fall back to a
+    pseudo-transient in some mismatch samples at ss_cold (107 s against 5 s).
     """
     vdd = supply_value()
     peak = SWEEP_MARGIN * max(np.max(np.abs(triangles.i)), np.max(np.abs(triangles.q)))
@@ -200,10 +203,8 @@ def mixers_deck(folder, triangles, levels):
              *header_lines(),
              "vground vss 0 0",
              "vsupply vdd 0 {vdd}",
-             "iref 0 iref 100u",
-             "rref iref 0 1meg",
-             "* Bias outputs of the other blocks, held at their levels in the front-end run",
-             *(f"vhold_{name} {name} 0 {levels[name]:.6g}" for name in BIAS_OUTPUTS[:3]),
+             "* Bias of the mixers and converter, held at its levels in the front-end run",
+             *(f"vhold_{name} {name} 0 {levels[name]:.6g}" for name in ("vbu", "ib_converter")),
              "* Differential inputs about the triangles' levels",
              f"vlevel_i level_i 0 {triangles.i_level:.6g}",
              f"vlevel_q level_q 0 {triangles.q_level:.6g}",
@@ -215,8 +216,7 @@ def mixers_deck(folder, triangles, levels):
              "einput_q_n triangle_q_n level_q diff_q 0 -0.5",
              "* Segments, every slice on its plus pair",
              *(f"vseg_{side}{k} seg_{side}{k} 0 {vdd:g}" for side in "iq" for k in range(18)),
-             *top_level_lines(["Xbias", "Xmixers", "Xload_p", "Xload_n", "Cwire_sum_p", "Cwire_sum_n",
-                               "Xconverter"]),
+             *top_level_lines(["Xmixers", "Xload_p", "Xload_n", "Cwire_sum_p", "Cwire_sum_n", "Xconverter"]),
              DC_SOLVER,
              ".control",
              "set num_threads=1",

@@ -236,7 +236,7 @@ signoff gives, through the header and netlist of that run, and reads nothing fro
 | Block run | What it simulates | What the model takes |
 |---|---|---|
 | Front end | The top level at code 32 with static segments, 13 ns from the set state | The differential I and Q triangles at the mixer inputs over the last period, with their levels |
-| Mixers | The top level's bias, mixers core, summing loads and converter, with DC sources on the mixer inputs. Each mixer is swept over the triangle's range with every slice on its plus pair and then on its minus pair. An .ac run gives the summing node's response at 1 to 64 GHz | Each slice's current into the array in either state, with its own mismatch, the summing node's volts per ampere, and its response |
+| Mixers | The top level's mixers core, summing loads and converter, with DC sources on the mixer inputs and VBU and the converter's bias held at their levels in the front-end run. Each mixer is swept over the triangle's range with every slice on its plus pair and then on its minus pair. An .ac run gives the summing node's response at 1 to 64 GHz | Each slice's current into the array in either state, with its own mismatch, the summing node's volts per ampere, and its response |
 | Converter | The top level's bias and converter with the whole-circuit output load, from the whole circuit's set state, fed the model's own summing-node wave of 20 codes of the first quadrant for three periods each, and code 32 at VDD and VDD + 20 mV | The converter's lag behind the summing node by position in the quadrant, its duty cycle, its delay against VDD, and the change of its lag over each code's last two periods |
 
 For each of the 256 codes the model takes the slice bits that the decoder registers, adds each
@@ -246,10 +246,12 @@ rising and falling crossings. It then adds the converter's lag at the code's pos
 prints every code's phase, error_max_deg against the linear law with one common offset removed,
 and the parts behind it, and writes `model_phases.csv` into its run folder.
 
-Two stand-ins are used in the block runs, and nowhere else. DC sources hold the mixer inputs in
-the mixers run, and an ideal behavioural source carries the model's summing-node wave to the
-converter's inputs, so the converter's kick-back into the summing node is left out. In both runs
-the bias block's outputs for the divider and integrators are held at fixed levels.
+Stand-ins are used in the block runs, and nowhere else. DC sources hold the mixer inputs in the
+mixers run, and VBU and the converter's bias node are held there at the levels that the
+front-end run ended on, in place of the bias block. An ideal behavioural source carries the
+model's summing-node wave to the converter's inputs, so the converter's kick-back into the
+summing node is left out, and the bias block's outputs for the divider and integrators are held
+at fixed levels in the converter run.
 
 The stepped bench runs the same model at its own corner without mismatch and prints
 model_gap_deg, the largest gap between model and transistors over the nine monotonic codes after
