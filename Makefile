@@ -133,4 +133,4 @@ flow:
 
 flow-picture:
 	test -s $(FLOW_GDS) || bash flow/run.sh
-	$(KLAYOUT_PYTHON) flow/picture.py $(FLOW_GDS) doc/decoder_layout.png
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(FLOW_GDS) doc/decoder_layout.png 720

@@ -1,4 +1,4 @@
-"""Mixers core picture"""
+"""Layout picture"""
 
 import os
 import sys
@@ -6,8 +6,8 @@ import sys
 import klayout.lay as lay
 
 
-def main(gds, picture):
-    # Load the core with the kit's layer colours
+def main(gds, picture, width="1600"):
+    # Load the layout with the kit's layer colours
     print(f"plot_layout: reading {gds}")
     view = lay.LayoutView()
     view.load_layout(gds, True)
@@ -19,12 +19,12 @@ def main(gds, picture):
     view.set_config("text-visible", "false")
     view.zoom_fit()
 
-    # Write a picture small enough for the documents, in the core's proportions
+    # Write a picture small enough for the documents, in the layout's proportions
     box = view.active_cellview().layout().top_cell().dbbox()
-    width = 1600
+    width = int(width)
     view.save_image(picture, width, round(width * box.height() / box.width()))
     print(f"plot_layout: wrote {picture}, {os.path.getsize(picture) // 1024} kB")
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

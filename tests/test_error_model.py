@@ -174,7 +174,7 @@ def test_top_level_instances_are_found():
 
 
 def test_converter_phase_follows_a_known_shift(tmp_path, monkeypatch):
-    # Two slots of squares after the lead-in, the second 50 ps later and with a 40% duty
+    # Two slots of squares after two lead-in periods, the second 50 ps later and with a 40% duty
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     second_from = (blocks.LEAD_PERIODS + blocks.CONVERTER_PERIODS) * model.PERIOD
     stop = (blocks.LEAD_PERIODS + 2 * blocks.CONVERTER_PERIODS) * model.PERIOD

@@ -43,21 +43,19 @@ its slice to the positive input pair.
 
 The [Tauquad datasheet](doc/datasheet.rst) gives every figure with its limit, source and run.
 
-Figures come from the clean-clone run of `.ci/run` on commit 570ea6c with 8 jobs, which runs
+Figures come from the clean-clone run of `.ci/run` on commit 20b8ca9 with 8 jobs, which runs
 `signoff run signoff/tauquad.toml -j 8` on the whole circuit with the drawn mixers core extracted
 and reduced (`make extracted`), and the blocks around it as schematics. signoff labels these rows
 "schematic" because the blocks around the core are not drawn. The linearity rows come from the
 error model, whose block runs simulate the same netlists. Rows marked unmet stand in
 `signoff/pending` with their reasons, best figures and attempts. The run ended in SIGNOFF OPEN.
-The commit after it adds a shunt of 1 Tohm to the model's mixers run, which changes no figure
-by more than 1e-5 of the summing node's swing (design notes, Error model).
 
 | Row | Figure | Limit | tt | ss_cold | ss_hot | ff_cold | State |
 |---|---|---|---|---|---|---|---|
 | function_typical | sweep.error_max_deg, every eighth code | at most 4 deg | 2.52 | | | | met |
 | monotonic | steps.min_step_deg | at least 0 deg | 1.01 | 0.78 | 0.60 | 1.09 | met |
 | function_corners | steps.error_max_deg, stepped codes | at most 4 deg | 2.47 | 4.29 | 6.03 | 3.24 | unmet at ss_cold and ss_hot |
-| linearity | model.error_max_deg, 256 codes, worst of 8 seeds | at most 4 deg | 3.11 | 3.74 | 5.79 | 3.51 | unmet at ss_hot |
+| linearity | model.error_max_deg, 256 codes, worst of 8 seeds | at most 4 deg | 3.17 | 3.80 | 5.77 | 3.59 | unmet at ss_hot |
 | agreement | steps.model_gap_deg, nine monotonic codes | at most 1.5 deg | 0.19 | 0.22 | 0.26 | 0.25 | met |
 | duty_low | steps.duty_min_pct | at least 47% | 51.16 | 51.44 | 51.29 | 50.65 | met |
 | duty_high | steps.duty_max_pct | at most 53% | 51.31 | 51.51 | 51.41 | 50.90 | met |
@@ -73,7 +71,7 @@ by more than 1e-5 of the summing node's swing (design notes, Error model).
 | flow_violations | flow.violations | 0 | 0 | | | | met |
 | segment_order | steps.step_3_4_deg (project row) | 0.7 to 2.1 deg | 1.41 | 1.46 | 1.51 | 1.36 | met |
 | repeat | steps.repeat_gap_deg (project row) | at most 0.1 deg | 0.048 | 0.122 | 0.046 | 0.053 | unmet at ss_cold |
-| linearity_stretch (stretch) | model.error_max_deg, worst of 8 seeds | at most 2 deg | 3.11 | | | | missed, gates nothing |
+| linearity_stretch (stretch) | model.error_max_deg, worst of 8 seeds | at most 2 deg | 3.17 | | | | missed, gates nothing |
 | jitter (stretch) | jitter.rms_fs, estimate | at most 300 fs | 971 | 769 | 1238 | 913 | missed, gates nothing |
 
 The model's runs spread as follows over the eight seeds of each corner, in the same CI run. The
@@ -82,19 +80,23 @@ at ss_hot, where the chain after the summing node takes most of the error.
 
 | Model figure, 8 seeds | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| error_max_deg, 256 codes | 2.68 to 3.11 | 3.23 to 3.74 | 5.36 to 5.79 | 3.08 to 3.51 |
-| sum_error_max_deg, the summing node's own error | 0.77 to 1.17 | 0.96 to 1.36 | 1.15 to 1.39 | 0.68 to 1.13 |
-| chain_error_max_deg, the converter's share | 1.98 to 2.14 | 2.76 to 2.99 | 5.01 to 5.54 | 2.41 to 2.52 |
+| error_max_deg, 256 codes | 2.76 to 3.17 | 3.22 to 3.80 | 5.27 to 5.77 | 3.20 to 3.59 |
+| sum_error_max_deg, the summing node's own error | 0.79 to 1.22 | 1.01 to 1.42 | 1.12 to 1.39 | 0.74 to 1.19 |
+| chain_error_max_deg, the converter's share | 1.98 to 2.12 | 2.73 to 3.03 | 4.91 to 5.55 | 2.41 to 2.52 |
 | quadrature_error_deg | -0.49 to 0.43 | -0.66 to 0.43 | -0.73 to 0.39 | -0.39 to 0.49 |
-| converter_delay_ps_per_v | -208 to -200 | -434 to -411 | -315 to -289 | -172 to -163 |
-| converter_drift_deg, last two periods of a code | 0.03 to 0.06 | 0.08 to 0.15 | 0.02 to 0.06 | 0.02 to 0.05 |
+| triangle offset removed, I and Q (mV) | -16.4 to 20.7 | -19.7 to 27.1 | -23.4 to 31.2 | -14.1 to 16.6 |
+| converter_delay_ps_per_v | -209 to -198 | -436 to -406 | -314 to -283 | -171 to -159 |
+| converter_drift_deg, last two periods of a code | 0.04 to 0.07 | 0.09 to 0.15 | 0.02 to 0.06 | 0.02 to 0.06 |
+
+Without mismatch, in the stepped bench of the same run, the model reads 2.71, 3.20, 5.29 and
+3.11 deg over the 256 codes at tt, ss_cold, ss_hot and ff_cold.
 
 Four faults are planted, each a patch under `tests/faults/` that signoff applies to a copy.
 
 | Planted fault | Row | Result in the same run |
 |---|---|---|
 | CMFB feedforward capacitors tied to VSS | cmfb_margin | caught, 28.0 to 42.0 deg against 45 deg |
-| SET2 and SET3 exchanged on the Q integrator's instance | linearity (model) | 14.96 to 26.32 deg in all 32 runs against 4 deg, but not counted, because linearity misses at ss_hot without the fault; listed in `signoff/pending` |
+| SET2 and SET3 exchanged on the Q integrator's instance | linearity (model) | 15.12 to 26.42 deg in all 32 runs against 4 deg, but not counted, because linearity misses at ss_hot without the fault; listed in `signoff/pending` |
 | Weight-2 and weight-4 segment bits swapped in the decoder | decoder_bench | caught, 128 failures |
 | One cascode source of the mixers core on the wrong bus (signoff/mixers.toml) | LVS | caught |
 
@@ -148,7 +150,7 @@ noise analysis and its devices are silent in transient, and the bench prints it 
 out the integrators' and the divider's own noise. A post script checks that no noise source is
 negative and prints each block's share, and the kit's resistors' share shows that they add noise.
 The figures came from `signoff sim signoff/tauquad.toml jitter` at each corner on commit 308937a,
-one run at a time, and the clean-clone CI run of 570ea6c gave the same rms_fs. The stretch row
+one run at a time, and the clean-clone CI run of 20b8ca9 gave the same rms_fs. The stretch row
 gates nothing. Design notes, Jitter estimate,
 gives the reasons and the parts left out.
 
@@ -195,31 +197,31 @@ code, the start-up bench the start-up beside a 16 ns run from the set state, and
 the whole circuit beside the decoder as the kit's standard cells. The other benches run one
 transient. The whole-circuit transients use the trapezoidal rule at reltol 3e-4 with steps of up
 to 10 ps (the start-up bench 1e-3 and 20 ps). Each command bench prints the CPU time of its
-ngspice runs. The table gives the clean-clone run of `.ci/run` on commit 570ea6c on 8 cores,
-where up to eight runs and their parts shared the cores. `.ci/run` took 24 minutes 29 seconds,
-and every run finished within 5 minutes. signoff ran the rows in 712 s and the planted faults in
-734 s after them. The faults run side by side with two jobs each, so the 32 model runs of the
+ngspice runs. The table gives the clean-clone run of `.ci/run` on commit 20b8ca9 on 8 cores,
+where up to eight runs and their parts shared the cores. `.ci/run` took 22 minutes 11 seconds,
+and every run finished within 5 minutes. signoff ran the rows in 753 s and the planted faults in
+556 s after them. The faults run side by side with two jobs each, so the 32 model runs of the
 linearity fault set the time of that stage. The machine of this run was about twice as fast as
-that of the earlier record, whose supply runs took 231 to 266 s of CPU against 94 to 98 s here.
+that of the earlier record, whose supply runs took 231 to 266 s of CPU against 96 to 109 s here.
 
 | Bench | Simulated length | CPU time per run | Wall time per run | Runs |
 |---|---|---|---|---|
-| steps | two transients of 80 ns, then the model's block runs | 260 to 292 s | 221 to 243 s | 4 corners |
-| sweep | four transients of 72 ns | 455 s | 170 s | tt |
-| supply | 64 ns | 94 to 98 s | 97 to 107 s | 4 corners |
-| duty | 36 ns | 50 to 57 s | 54 to 86 s | 8 seeds at tt |
-| power | 20 ns of the whole circuit beside 49 ns of the gate-level decoder | 62 s for both | 50 s | tt |
-| startup | 200 ns from zero, beside 16 ns from the set state | 186 to 203 s | 207 to 221 s | 4 corners |
-| model | 13 ns of the top level, 4 DC sweeps and 2 .ac of the mixers, 65 ns and twice 6 ns of the converter | 38 to 46 s, and 112 s in one run before the shunt of 1 Tohm | 42 to 73 s, and 126 s | 8 seeds at 4 corners, and again for the planted fault |
-| flow | OpenROAD flow of the decoder on two cores | | 115 s | once |
-| cmfb | .op and .ac at SET = 8, 0 and 15 | at most the wall time | 19 to 40 s | 4 corners |
-| frontend_supply | 75 ns, top level with static segments | at most the wall time | 93 to 100 s | ss_cold, ss_hot |
-| converter_chain | converter alone, 3 codes | at most the wall time | 34 to 46 s | ss_cold, ss_hot |
-| converter_supply | converter alone | at most the wall time | 29 to 31 s | ss_cold, ss_hot |
-| summing_node, mixers_operating_point | .op and .ac | at most the wall time | 1 to 2 s | ss_cold, ss_hot |
+| steps | two transients of 80 ns, then the model's block runs | 301 to 333 s | 252 to 278 s | 4 corners |
+| sweep | four transients of 72 ns | 435 s | 166 s | tt |
+| supply | 64 ns | 96 to 109 s | 96 to 118 s | 4 corners |
+| duty | 36 ns | 55 to 63 s | 63 to 74 s | 8 seeds at tt |
+| power | 20 ns of the whole circuit beside 49 ns of the gate-level decoder | 70 s for both | 55 s | tt |
+| startup | 200 ns from zero, beside 16 ns from the set state | 190 to 213 s | 210 to 230 s | 4 corners |
+| model | 13 ns of the top level, 4 DC sweeps and 2 .ac of the mixers, 65 ns and twice 6 ns of the converter | 41 to 49 s | 46 to 86 s | 8 seeds at 4 corners, and again for the planted fault |
+| flow | OpenROAD flow of the decoder on two cores | | 100 s | once |
+| cmfb | .op and .ac at SET = 8, 0 and 15 | at most the wall time | 26 to 49 s | 4 corners |
+| frontend_supply | 75 ns, top level with static segments | at most the wall time | 113 to 117 s | ss_cold, ss_hot |
+| converter_chain | converter alone, 3 codes | at most the wall time | 45 to 57 s | ss_cold, ss_hot |
+| converter_supply | converter alone | at most the wall time | 30 to 31 s | ss_cold, ss_hot |
+| summing_node, mixers_operating_point | .op and .ac | at most the wall time | 2 to 3 s | ss_cold, ss_hot |
 | decoder | Icarus | at most the wall time | about 1 s | once |
-| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | at most the wall time | 87 to 194 s | 4 corners |
-| jitter | 4 ns of the top level, then .noise of a copy | at most the wall time | 39 to 63 s | 4 corners |
+| mixers_core (signoff/mixers.toml, beside the rest) | extracted core | at most the wall time | 86 to 202 s | 4 corners |
+| jitter | 4 ns of the top level, then .noise of a copy | at most the wall time | 39 to 51 s | 4 corners |
 
 signoff starts runs in the order of the specification's rows, so the four stepped runs start
 first and the start-up runs near the middle. The deck benches print no CPU time. Each runs one
@@ -339,9 +341,9 @@ each core.
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit per block, and the top level `tauquad_analog` |
-| layout/ | The Magic script that draws the mixers core, and its picture script |
+| layout/ | The Magic script that draws the mixers core, and the picture script of the core and the routed decoder |
 | rtl/ | The decoder |
-| flow/ | The decoder's OpenROAD flow configuration, constraints, hooks, bench script and picture script |
+| flow/ | The decoder's OpenROAD flow configuration, constraints, hooks and bench script |
 | tb/ | Whole-circuit decks and their fixture, the decoder testbench, block benches in tb/blocks/, the crossed corners in tb/crossed/ |
 | tauquad/ | Phase measurement, bench drivers, the error model and its block runs, the law calculation, the extraction reduction and its coupling report, the set-state generator, the code-source generator, the decoder's gate netlist for ngspice, and the area report |
 | signoff/ | The configurations, the locked limits copy and the open items |
