@@ -75,8 +75,11 @@ error model, whose block runs simulate the same netlists. Rows marked unmet stan
 | jitter (stretch) | jitter.rms_fs, estimate | at most 300 fs | 971 | 769 | 1238 | 913 | missed, gates nothing |
 
 The model's runs spread as follows over the eight seeds of each corner, in the same CI run. The
-model follows the transistors' chain share, so linearity misses where function_corners misses,
-at ss_hot, where the chain after the summing node takes most of the error.
+model follows the transistors' chain share, and linearity misses at ss_hot, where the chain
+after the summing node takes most of the error. At ss_cold the model's error over 256 codes stays
+under 4 deg, while function_corners reads 4.29 deg there. The two rows remove their offsets over
+different codes (256 against the 15 stepped codes), and the stepped codes meet the model within
+0.22 deg at ss_cold after one common offset (agreement row).
 
 | Model figure, 8 seeds | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
