@@ -45,7 +45,8 @@ two weights always add up to 128.
 CODE is registered on the rising edge of UPD_CLK, and the decoder drives every segment of both
 mixers from one register bank, so each code change lands whole. Change CODE while UPD_CLK is low.
 After a quadrant change at ss_hot the output phase settles within 0.1 deg 3 to 4 ns after the
-update edge, so the benches hold each code for 8 ns and measure it from 4.3 ns after its update
+update edge (transistors, extracted core, stepped bench at ss_hot, design review cases E8 and
+E11), so the benches hold each code for 8 ns and measure it from 4.3 ns after its update
 edge. RST_N low selects code 0.
 
 Pins
