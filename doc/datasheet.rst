@@ -13,9 +13,9 @@ output.
 Function
 --------
 
-The output phase is 1.406 deg x (code + 0.5) plus a fixed offset. With x = code mod 64 and
-q = code div 64, the decoder weighs the I and Q mixers as the table shows. The magnitudes of the
-two weights always add up to 128.
+The output phase is 1.406 deg x (code + 0.5) plus a fixed offset. A higher code delays OUT.
+With x = code mod 64 and q = code div 64, the decoder weighs the I and Q mixers as the table
+shows. The magnitudes of the two weights always add up to 128.
 
 .. list-table:: Mixer weights
    :header-rows: 1
@@ -83,7 +83,10 @@ Pins
    * - SET[3:0]
      - in
      - 0 to VDD, code 0 to 15
-     - Integrator current, (SET + 1) x 20 uA. Every figure is given at SET = 8 (180 uA).
+     - Integrator current, (SET + 1) x 20 uA. Only SET = 8 (180 uA) is characterised, and every
+       figure is given there. At SET = 0 the output fails. The stepped bench at tt, run on a copy
+       with SET = 0 (extracted core, other blocks schematic), gave no edge on OUT at any of its 18
+       code slots, with OUT held high.
    * - OUT
      - out
      - 0 to VDD, 1 GHz

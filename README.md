@@ -27,13 +27,14 @@ CODE[7:0], UPD_CLK, RST_N -> decoder -SEG_I, SEG_Q--> |   tails)   |
 | UPD_CLK | in | 250 MHz code-update clock, CMOS levels |
 | RST_N | in | Asynchronous active-low reset of the decoder, which selects code 0 |
 | CODE[7:0] | in | Phase code, registered on the rising edge of UPD_CLK |
-| SET[3:0] | in | Integrator current, (SET + 1) x 20 uA, 8 for every specification row |
+| SET[3:0] | in | Integrator current, (SET + 1) x 20 uA. Only SET = 8 is characterised, and every specification row is given there. At SET = 0 the output fails. The stepped bench at tt, run on a copy with SET = 0 (extracted core, other blocks schematic), gave no edge on OUT at any of its 18 code slots, with OUT held high |
 | OUT | out | 1 GHz CMOS clock for four sg13g2_buf_16 inputs and 20 fF of wire |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-The phase is 1.406 deg x (code + 0.5) plus a fixed offset. With x = code mod 64 and
-q = code div 64, the I mixer weighs 127 - 2x and the Q mixer 1 + 2x in even quadrants, and the
-two swap in odd quadrants. I is negative in quadrants 1 and 2, and Q in quadrants 2 and 3.
+The phase is 1.406 deg x (code + 0.5) plus a fixed offset. A higher code delays OUT. With
+x = code mod 64 and q = code div 64, the I mixer weighs 127 - 2x and the Q mixer 1 + 2x in even
+quadrants, and the two swap in odd quadrants. I is negative in quadrants 1 and 2, and Q in
+quadrants 2 and 3.
 
 The decoder drives SEG_I[17:0] and SEG_Q[17:0] from one register bank. Bits 0, 1 and 2 steer
 the slices of weight 1, 2 and 4, and bits 3 to 17 the fifteen slices of weight 8. A set bit steers
